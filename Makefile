@@ -1,0 +1,45 @@
+# HULDO build: schematics, netlists and the calibration logic
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CORE_PARTS := ea trim_dac spike_under spike_over
+LEAVES := huldo_core pass divider comparator fbswitch tgate pullup bias
+CELLS := $(CORE_PARTS) $(LEAVES)
+
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlists schematics check-schematics logic clean
+all: netlists logic
+
+netlists: $(LEAVES:%=build/%.spice)
+
+# schematics are typed out from the cell descriptions and committed
+schematics: $(patsubst %,xschem/%.sch,$(CORE_PARTS) $(LEAVES))
+
+xschem/huldo_core.sch: $(CORE_PARTS:%=xschem/%.sch)
+xschem/%.sch: cells/%.cir tools/mksch.py
+	python3 tools/mksch.py $< xschem
+
+check-schematics:
+	@rm -rf build/regen && mkdir -p build/regen && cp xschem/*.sym build/regen/
+	@for cell in $(CORE_PARTS) $(filter-out huldo_core,$(LEAVES)) huldo_core; do \
+	  python3 tools/mksch.py cells/$$cell.cir build/regen || exit 1; \
+	  cmp -s build/regen/$$cell.sch xschem/$$cell.sch || { echo "xschem/$$cell.sch is stale: run make schematics"; exit 1; }; \
+	  cmp -s build/regen/$$cell.sym xschem/$$cell.sym || { echo "xschem/$$cell.sym is stale: run make schematics"; exit 1; }; \
+	done; echo "schematics match their descriptions"
+
+build/huldo_core.spice: $(CORE_PARTS:%=xschem/%.sch)
+build/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build $(HOME)/.xschem
+	$(XSCHEM) -o build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+logic: build/huldo_cal_cosim.vvp
+
+build/huldo_cal_cosim.vvp: rtl/huldo_cal.sv rtl/huldo_cal_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+clean:
+	rm -rf build

@@ -1,0 +1,129 @@
+fbswitch, tgate, pullup and bias
+* supplies
+Vin vin 0 {vdd}
+Vbias vin_bias 0 {vdd}
+
+* switch controls from kit cells on VIN
+Vhigh high 0 {vdd}
+Vlow low 0 0
+Xon high 0 0 vin vin on sky130_fd_sc_hd__buf_2
+Xoff low 0 0 vin vin off sky130_fd_sc_hd__buf_2
+
+* fbswitch on, 10 uA each way with both ends near 0.9 V
+Vfb_a1 a1 0 0.9
+Itest1 0 b1 10u
+X1 vin 0 a1 b1 on fbswitch
+Vfb_a2 a2 0 0.9
+Itest2 b2 0 10u
+X2 vin 0 a2 b2 on fbswitch
+
+* fbswitch off with 0.9 V across, as the run switch sees it during calibration
+Vfb_a3 a3 0 0.9
+Vfb_b3 b3 0 0
+X3 vin 0 a3 b3 off fbswitch
+
+* tgate closed, 1 mV across at a level swept over the gate swing
+.param level=0.9
+Xtg_on high 0 0 vin vin tg_on sky130_fd_sc_hd__buf_2
+Xtg_on_n high 0 0 vin vin tg_on_n sky130_fd_sc_hd__inv_2
+Vtg_a tg_a 0 {level}
+Vtg_b tg_b tg_a 1m
+X4 vin 0 tg_a tg_b tg_on tg_on_n tgate
+
+* bias from the bench current, loaded by a 10 uA tail and one trim unit
+Ibias 0 ibias 5u
+Rsource ibias 0 10Meg
+Csource ibias 0 1p
+X5 vin_bias 0 ibias nb pb bias
+Vtail tail 0 0.3
+XMtail1 tail nb 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMtail2 tail nb 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Vunit unit 0 {vdd-1.1}
+XMunit unit pb vin vin sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tgate open with B at VIN and A where the amplifier output sits during calibration
+Vleak_a leak_a 0 {vdd-0.8}
+X10 vin 0 leak_a vin low high tgate
+
+* small-signal capacitance probes
+Vcap_tg cap_tg 0 DC 0.8 AC 1
+X8 vin 0 cap_tg vin low high tgate
+Vcap_fb cap_fb 0 DC 0.9 AC 1
+X9 vin 0 cap_fb cap_fb on fbswitch
+
+* hold: the tgate opens first, then the pullup raises the pass gate from 0.4 V
+* The pass device carries its own 4 pF of gate, so only the Miller capacitor is added.
+Vhold hold_source 0 PWL(0 0 100n 0 102n {vdd})
+Rhold hold_source hold 50
+Xrun hold 0 0 vin vin run sky130_fd_sc_hd__inv_2
+Xrun_n hold 0 0 vin vin run_n sky130_fd_sc_hd__buf_2
+Xhold_delay hold 0 0 vin vin hold_delayed sky130_fd_sc_hd__buf_2
+Xhold_n hold_delayed 0 0 vin vin hold_n sky130_fd_sc_hd__inv_2
+Vamplifier amplifier 0 0.4
+Ramplifier amplifier out 1.3Meg
+Cout out 0 0.15p
+X6 vin 0 out gate run run_n tgate
+X7 vin gate hold_n pullup
+Cmiller gate vout 10p
+Vout vout 0 0
+Vpass pass_drain vout 0
+XMpass pass_drain gate vin vin sky130_fd_pr__pfet_01v8 W=2500 L=0.15 nf=250 ad=362.5 as=362.5 pd=2505.8 ps=2505.8
+
+.control
+set num_threads=1
+
+* operating point: switch and bias figures
+op
+let r_on_ohm = max((v(b1)-0.9)/10u, (0.9-v(b2))/10u)
+print r_on_ohm
+let off_leak_na = -1e9*i(vfb_a3)
+print off_leak_na
+let tgate_off_leak_na = 1e9*i(vleak_a)
+print tgate_off_leak_na
+let nb_v = v(nb)
+let pb_v = v(pb)
+let bias_ua = 5 - 1e6*i(vbias)
+let pb_branch_ua = -1e6*i(vbias)
+let tail_ua = -1e6*i(vtail)
+let dac_unit_na = 1e9*i(vunit)
+print nb_v pb_v bias_ua pb_branch_ua tail_ua dac_unit_na
+
+* tgate resistance at 0.5 V, 1.4 V and its worst over 0.4 V to VIN
+alterparam level=0.5
+reset
+op
+let tgate_r_low_ohm = -1m/i(vtg_b)
+print tgate_r_low_ohm
+alterparam level=1.4
+reset
+op
+let tgate_r_high_ohm = -1m/i(vtg_b)
+print tgate_r_high_ohm
+dc vtg_a 0.4 1.6 0.01
+let tgate_r = -1m/i(vtg_b)
+let tgate_r_max_ohm = vecmax(tgate_r)
+print tgate_r_max_ohm
+
+* capacitance on the amplifier side of the open tgate, and of a closed fbswitch on its node
+ac lin 1 1meg 1meg
+let tgate_off_ca_ff = 1e15*abs(imag(i(vcap_tg)))/(2*pi*1meg)
+let fbswitch_c_ff = 1e15*abs(imag(i(vcap_fb)))/(2*pi*1meg)
+print tgate_off_ca_ff fbswitch_c_ff
+
+* hold transient
+tran 1n 2u
+meas tran hold_edge when v(hold_n)=0.8 fall=1
+meas tran supply find v(vin) at=2u
+let settled = supply-10m
+meas tran gate_high when v(gate)=settled rise=1
+let pullup_ns = 1e9*(gate_high-hold_edge)
+meas tran pass_current find i(vpass) at=2u
+let pass_leak_na = 1e9*pass_current
+meas tran gate_end find v(gate) at=2u
+let gate_drop_uv = 1e6*(supply-gate_end)
+meas tran out_high max v(out) from=100n to=2u
+meas tran out_low min v(out) from=100n to=2u
+let tgate_kick_mv = 1e3*max(out_high-0.4, 0.4-out_low)
+print pullup_ns gate_drop_uv pass_leak_na tgate_kick_mv
+.endc
+.end

@@ -1,0 +1,17 @@
+HULDO loop gain, broken between the divider tap and the run switch
+.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=1 ac_supply=0 ac_reference=0 iload=0
+.include operating.inc
+Iload VOUT 0 {iload}
+
+* DC closes the loop through the inductor; AC drives the run switch alone
+Lbreak FB_TAP FB_RUN 1g
+Cinject FB_RUN inject 1
+Vinject inject 0 0 AC 1
+
+.control
+set num_threads=1
+op
+ac dec 40 1k 100meg
+let gain = -v(FB_TAP) / v(FB_RUN)
+.endc
+.include measure_loop.inc

@@ -1,0 +1,15 @@
+* Loop figures from the complex vector gain (the loop gain, positive at low frequency)
+.control
+let gain_db = db(gain)
+let phase_deg = 180 / pi * cph(gain)
+let phase_low = phase_deg[0]
+meas ac ugf_hz when gain_db=0 fall=1
+meas ac phase_at_ugf find phase_deg at=$&ugf_hz
+if abs(phase_low) lt 45
+  let pm_deg = 180 + phase_at_ugf
+  print ugf_hz
+  print pm_deg
+else
+  echo "the loop gain is not positive at low frequency, so the loop has no phase margin"
+end
+.endc

@@ -1,0 +1,44 @@
+* Start-up figures from the vectors out, ready, enable, bit0..bit4 (trim levels) and
+* drawn (VIN current into the regulator), with tstep, tend and level from .csparam
+.control
+let half = level / 2
+let t_check = tstep - 10n
+let t_idle_from = tstep - 2.5u
+let t_idle_to = tstep - 0.5u
+let t_full_from = tend - 2u
+let t_iq_from = tstep - 5.2u
+let t_iq_to = tstep - 0.2u
+
+* enable to READY, and to the output staying within 1 percent, judged up to the load step
+meas tran t_enable when enable=$&half rise=1
+meas tran t_ready when ready=$&half rise=1
+meas tran v_check find out at=$&t_check
+let stray = (abs(out - 1.2) gt 0.012) and (time lt tstep)
+meas tran t_last_stray when stray=0.5 fall=last
+if abs(v_check - 1.2) lt 0.012
+  let t_ready_us = (max(t_ready, t_last_stray) - t_enable) * 1e6
+  print t_ready_us
+else
+  echo "VOUT is outside 1 percent when the load step starts, so t_ready_us has no value"
+end
+
+* trim code after READY
+meas tran level0 find bit0 at=$&t_check
+meas tran level1 find bit1 at=$&t_check
+meas tran level2 find bit2 at=$&t_check
+meas tran level3 find bit3 at=$&t_check
+meas tran level4 find bit4 at=$&t_check
+let code = 16*(level4 gt half) + 8*(level3 gt half) + 4*(level2 gt half) + 2*(level1 gt half) + (level0 gt half)
+print code
+
+* output error at no load and at 10 mA, each averaged over 2 us
+meas tran vout_idle avg out from=$&t_idle_from to=$&t_idle_to
+meas tran vout_full avg out from=$&t_full_from to=$&tend
+let error_mv = max(abs(vout_idle - 1.2), abs(vout_full - 1.2)) * 1000
+print error_mv
+
+* quiescent current over 5 us at no load after READY
+meas tran iq avg drawn from=$&t_iq_from to=$&t_iq_to
+let iq_ua = iq * 1e6
+print iq_ua
+.endc

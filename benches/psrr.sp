@@ -1,0 +1,14 @@
+HULDO supply rejection at 100 kHz and 10 mA
+.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=1 ac_supply=1 ac_reference=0
+.include operating.inc
+Rloop FB_TAP FB_RUN 0.001
+Iload VOUT 0 10m
+
+.control
+set num_threads=1
+op
+ac dec 20 10k 1meg
+meas ac supply_gain_db find vdb(VOUT) at=100k
+let psrr_db = -supply_gain_db
+print psrr_db
+.endc

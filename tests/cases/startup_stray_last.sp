@@ -1,0 +1,27 @@
+startup measures, a stray after READY and the larger error at no load: known answers
+.param tstep=25u tend=35u
+.csparam tstep={tstep} tend={tend} level=1.8
+Vout out_n 0 PWL(0 0 10u 1.2 21u 1.2 21.001u 1.22 22u 1.22 22.001u 1.208 25u 1.208 25.3u 1.198 35u 1.198)
+Vready ready_n 0 PWL(0 0 19.25u 0 19.251u 1.8)
+Venable enable_n 0 PWL(0 0 0.5u 0 0.501u 1.8)
+Vb4 b4 0 1.8
+Vb3 b3 0 0
+Vb2 b2 0 0
+Vb1 b1 0 1.8
+Vb0 b0 0 0
+Vdrawn drawn_n 0 PWL(0 0 19u 0 19.001u 40u)
+Rload out_n 0 1k
+.control
+tran 10n 35u
+let out = v(out_n)
+let ready = v(ready_n)
+let enable = v(enable_n)
+let bit0 = v(b0)
+let bit1 = v(b1)
+let bit2 = v(b2)
+let bit3 = v(b3)
+let bit4 = v(b4)
+let drawn = v(drawn_n)
+.endc
+.include ../../benches/measure_startup.inc
+.end

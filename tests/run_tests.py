@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Known-answer tests of the benches' measurement blocks, run on synthetic waveforms."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CASES = Path(__file__).parent / "cases"
+
+# case: {figure: (value, tolerance)}; None as a value means the figure must not be printed
+EXPECTED = {
+    "startup_ready_last": {"t_ready_us": (18.75, 0.02), "code": (22, 0), "error_mv": (5.0, 0.05), "iq_ua": (100, 0.5)},
+    "startup_stray_last": {"t_ready_us": (21.5, 0.02), "code": (18, 0), "error_mv": (8.0, 0.05), "iq_ua": (40, 0.5)},
+    "startup_never_settles": {"t_ready_us": (None, 0), "error_mv": (100, 0.5)},
+    "load_step_known": {"undershoot_mv": (50, 0.5), "overshoot_mv": (30, 0.5), "settle_us": (0.4617, 0.01)},
+    "load_step_late_ring": {"undershoot_mv": (20, 0.5), "overshoot_mv": (63, 0.5), "settle_us": (2.5005, 0.01)},
+    "loop_two_poles": {"ugf_hz": (0.995e6, 0.01e6), "pm_deg": (84.29, 0.3)},
+    "loop_inverted": {"ugf_hz": (None, 0), "pm_deg": (None, 0)},
+}
+# cases whose input is missing or garbled, so that ngspice must report an error
+MUST_FAIL = ["startup_missing_ready", "load_step_missing_out"]
+
+
+def figures(text):
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text):
+        found[name] = float(value)
+    return found
+
+
+def run(case):
+    done = subprocess.run(["ngspice", "-b", f"{case}.sp"], cwd=CASES, capture_output=True, text=True, timeout=120)
+    return done.stdout + done.stderr
+
+
+def check(case):
+    text = run(case)
+    errors = [line for line in text.split("\n") if re.match(r"\s*(Error|ERROR)\b", line)]
+    if case in MUST_FAIL:
+        return bool(errors), "ngspice reported " + (errors[0] if errors else "no error")
+    if errors:
+        return False, errors[0]
+    got = figures(text)
+    wrong = []
+    for name, (value, tolerance) in EXPECTED[case].items():
+        if value is None:
+            if name in got:
+                wrong.append(f"{name} printed as {got[name]} where it has no value")
+        elif name not in got:
+            wrong.append(f"{name} not printed")
+        elif abs(got[name] - value) > tolerance:
+            wrong.append(f"{name} = {got[name]}, expected {value}")
+    return not wrong, "; ".join(wrong) or "as expected"
+
+
+def main():
+    known = sorted(path.stem for path in CASES.glob("*.sp"))
+    unlisted = [case for case in known if case not in EXPECTED and case not in MUST_FAIL]
+    passed = failed = 0
+    for case in sorted(EXPECTED) + MUST_FAIL + unlisted:
+        ok, words = (False, "case has no expected answer") if case in unlisted else check(case)
+        print(f"{'PASS' if ok else 'FAIL'} {case}: {words}")
+        passed += ok
+        failed += not ok
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
