@@ -43,3 +43,16 @@ build/huldo_cal_cosim.vvp: rtl/huldo_cal.sv rtl/huldo_cal_cosim.sv
 
 clean:
 	rm -rf build
+
+# Runs asked for by the design review, outside CI; their results are recorded in doc/design_review.rst
+.PHONY: review-runs review-mismatch
+review-runs: all
+	signoff sim signoff/huldo.toml reducer --corner ff_hot
+	signoff sim signoff/huldo.toml fbswitch --corner ss_cold
+	signoff sim signoff/huldo.toml comparator --corner ss_cold
+	signoff sim signoff/huldo.toml startup_gap --corner tt
+	signoff sim signoff/huldo.toml startup_late --corner tt
+
+review-mismatch: all
+	signoff sim signoff/huldo.toml untrimmed --corner tt --samples 200
+	signoff sim signoff/huldo.toml startup --corner tt --samples 200

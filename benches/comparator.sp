@@ -28,7 +28,7 @@ Xload q vss vss vin vin q_buffered sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 save v(vin) v(inp) v(clk) v(q) i(vcomparator)
-tran 0.5n 5.8u 0 0.02n
+tran 0.5n 5.8u 0 0.1n
 meas tran supply find v(vin) at=10n
 let half = supply/2
 let low = 0.1*supply

@@ -30,7 +30,7 @@ Vtg_a tg_a 0 {level}
 Vtg_b tg_b tg_a 1m
 X4 vin 0 tg_a tg_b tg_on tg_on_n tgate
 
-* bias from the bench current, loaded by a 10 uA tail and one trim unit
+* bias from the bench current, loaded by the amplifier tail (three units) and one trim unit
 Ibias 0 ibias 5u
 Rsource ibias 0 10Meg
 Csource ibias 0 1p
@@ -38,6 +38,7 @@ X5 vin_bias 0 ibias nb pb bias
 Vtail tail 0 0.3
 XMtail1 tail nb 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMtail2 tail nb 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMtail3 tail nb 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Vunit unit 0 {vdd-1.1}
 XMunit unit pb vin vin sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -52,7 +53,6 @@ Vcap_fb cap_fb 0 DC 0.9 AC 1
 X9 vin 0 cap_fb cap_fb on fbswitch
 
 * hold: the tgate opens first, then the pullup raises the pass gate from 0.4 V
-* The pass device carries its own 4 pF of gate, so only the Miller capacitor is added.
 Vhold hold_source 0 PWL(0 0 100n 0 102n {vdd})
 Rhold hold_source hold 50
 Xrun hold 0 0 vin vin run sky130_fd_sc_hd__inv_2
@@ -64,10 +64,8 @@ Ramplifier amplifier out 1.3Meg
 Cout out 0 0.15p
 X6 vin 0 out gate run run_n tgate
 X7 vin gate hold_n pullup
-Cmiller gate vout 10p
-Vout vout 0 0
-Vpass pass_drain vout 0
-XMpass pass_drain gate vin vin sky130_fd_pr__pfet_01v8 W=2500 L=0.15 nf=250 ad=362.5 as=362.5 pd=2505.8 ps=2505.8
+X11 vin gate vout pass
+Vpass vout 0 0
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 HULDO load step, 0 to 10 mA and back with 0.3 us edges
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=1 ac_supply=0 ac_reference=0
-.param trise=2u tfall=8u tend=14u
+.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=1 ac_supply=0 ac_reference=0 iload=0
+.param trise=2u tfall=8u tend=14u boost=1
 .csparam trise={trise} tfall={tfall} tend={tend}
 .include operating.inc
 Rloop FB_TAP FB_RUN 0.001

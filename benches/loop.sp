@@ -1,7 +1,6 @@
 HULDO loop gain, broken between the divider tap and the run switch
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=1 ac_supply=0 ac_reference=0 iload=0
+.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=1 ac_supply=0 ac_reference=0 iload=0 boost=1
 .include operating.inc
-Iload VOUT 0 {iload}
 
 * DC closes the loop through the inductor; AC drives the run switch alone
 Lbreak FB_TAP FB_RUN 1g

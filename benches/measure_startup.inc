@@ -1,5 +1,5 @@
 * Start-up figures from the vectors out, ready, enable, bit0..bit4 (trim levels) and
-* drawn (VIN current into the regulator), with tstep, tend and level from .csparam
+* drawn (VIN current into the regulator), with tstep, tend, level and edge (which EN edge) from .csparam
 .control
 let half = level / 2
 let t_check = tstep - 10n
@@ -10,8 +10,8 @@ let t_iq_from = tstep - 5.2u
 let t_iq_to = tstep - 0.2u
 
 * enable to READY, and to the output staying within 1 percent, judged up to the load step
-meas tran t_enable when enable=$&half rise=1
-meas tran t_ready when ready=$&half rise=1
+meas tran t_enable when enable=$&half rise=$&edge
+meas tran t_ready when ready=$&half rise=$&edge
 meas tran v_check find out at=$&t_check
 let stray = (abs(out - 1.2) gt 0.012) and (time lt tstep)
 meas tran t_last_stray when stray=0.5 fall=last

@@ -20,7 +20,7 @@ Renable enable_source EN 50
 Vhold HOLD_D 0 0
 Vshort SHORT_D 0 0
 Vstrobe CMPEN_D 0 0
-Vboost BOOST_D 0 {vdd}
+Vboost BOOST_D 0 {vdd*boost}
 Vready READY_D 0 {vdd}
 Vtrim0 T0_D 0 {vdd*bit0}
 Vtrim1 T1_D 0 {vdd*bit1}
@@ -37,3 +37,7 @@ Xenable_load EN_D 0 0 VIN VIN enable_next sky130_fd_sc_hd__buf_1
 Xdecision_load CMP_D 0 0 VIN VIN decision_next sky130_fd_sc_hd__buf_1
 Xready_load READY 0 0 VIN VIN ready_next sky130_fd_sc_hd__buf_1
 Crail VOUT 0 100p
+
+* The load is a resistor that draws {iload} at 1.2 V. A current source would admit a second,
+* dead operating point with the pass device off and VOUT pulled below ground.
+Rload VOUT 0 {iload > 0 ? 1.2 / iload : 1t}

@@ -1,5 +1,5 @@
 * Bias mirrors
-* NB diode unit is nfet_01v8_lvt W=8 L=2 at 5 uA; a 10 uA tail is two such instances on NB.
+* NB diode unit is nfet_01v8_lvt W=8 L=2 at 5 uA; each sink unit on NB copies it.
 * PB diode is pfet_01v8 W=20 L=4 nf=20 at 1 uA, so a W=1 L=4 unit on PB carries 50 nA.
 .subckt bias VIN VSS IBIAS NB PB
 XM1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 mult=1 $ NB diode unit, 5 uA; 8/2 leaves the tail saturated at 0.2 V

@@ -1,7 +1,7 @@
 * StrongARM comparator with set-reset latch
 .subckt comparator VIN VSS INP INN CLK Q
 XM1 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 mult=1 $ clocked tail; it settles at ground within a nanosecond, so the pair keeps its drive with inputs at 0.5 V
-XM2 DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.4 nf=1 mult=1 $ input pair, 2/0.4: about 8 fF of gate, 64 ns for 1 mV at ss and -40 C, 6 mV offset sigma that the amplifier gain makes small
+XM2 DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.4 nf=1 mult=1 $ input pair, 2/0.4: about 8 fF of gate, 51 ns for 1 mV at 0.5 V at ss and -40 C, 6 mV offset sigma that the amplifier gain makes small
 XM3 DN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.4 nf=1 mult=1 $ input pair
 XM4 XP XN DP VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 mult=1 $ latch NMOS, narrow to keep XP and XN light
 XM5 XN XP DN VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 mult=1 $ latch NMOS
@@ -9,22 +9,21 @@ XM6 XP XN VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 mult=1 $ latch PMOS
 XM7 XN XP VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 mult=1 $ latch PMOS
 XM8 XP CLK VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ output reset
 XM9 XN CLK VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ output reset
-XM10 DP CLK VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ pair drain reset, clears the last decision
-XM11 DN CLK VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ pair drain reset
+XM10 DP CLK DN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ equalises the pair drains in reset; they start near VIN minus a threshold, which is faster at low input levels than a reset to VIN
 
 * output inverters, so the latch state puts no load difference on XP and XN
-XM12 SET XP VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ minimum size, equal load on both sides
-XM13 SET XP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ minimum size
-XM14 RESET XN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ minimum size
-XM15 RESET XN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ minimum size
+XM11 SET XP VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ minimum size, equal load on both sides
+XM12 SET XP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ minimum size
+XM13 RESET XN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ minimum size
+XM14 RESET XN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ minimum size
 
 * set-reset latch of two NOR gates
-XM16 QP RESET VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 mult=1 $ NOR for Q, series pull-up at twice the width
-XM17 Q QN QP VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 mult=1 $ NOR for Q
-XM18 Q RESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ NOR for Q
-XM19 Q QN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ NOR for Q
-XM20 QNP SET VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 mult=1 $ NOR for QN
-XM21 QN Q QNP VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 mult=1 $ NOR for QN
-XM22 QN SET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ NOR for QN
-XM23 QN Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ NOR for QN
+XM15 QP RESET VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 mult=1 $ NOR for Q, series pull-up at twice the width
+XM16 Q QN QP VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 mult=1 $ NOR for Q
+XM17 Q RESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ NOR for Q
+XM18 Q QN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ NOR for Q
+XM19 QNP SET VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 mult=1 $ NOR for QN
+XM20 QN Q QNP VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 mult=1 $ NOR for QN
+XM21 QN SET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ NOR for QN
+XM22 QN Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 $ NOR for QN
 .ends

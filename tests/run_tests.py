@@ -1,17 +1,21 @@
 #!/usr/bin/env python3
 """Known-answer tests of the benches' measurement blocks, run on synthetic waveforms."""
 
+import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
 
 # case: {figure: (value, tolerance)}; None as a value means the figure must not be printed
 EXPECTED = {
     "startup_ready_last": {"t_ready_us": (18.75, 0.02), "code": (22, 0), "error_mv": (5.0, 0.05), "iq_ua": (100, 0.5)},
     "startup_stray_last": {"t_ready_us": (21.5, 0.02), "code": (18, 0), "error_mv": (8.0, 0.05), "iq_ua": (40, 0.5)},
+    "startup_second_edge": {"t_ready_us": (18.0, 0.02), "code": (22, 0)},
     "startup_never_settles": {"t_ready_us": (None, 0), "error_mv": (100, 0.5)},
     "load_step_known": {"undershoot_mv": (50, 0.5), "overshoot_mv": (30, 0.5), "settle_us": (0.4617, 0.01)},
     "load_step_late_ring": {"undershoot_mv": (20, 0.5), "overshoot_mv": (63, 0.5), "settle_us": (2.5005, 0.01)},
@@ -54,6 +58,34 @@ def check(case):
     return not wrong, "; ".join(wrong) or "as expected"
 
 
+def schematic_known():
+    """The generator's schematic, netlisted by xschem, gives back the described devices and ports."""
+    with tempfile.TemporaryDirectory() as folder:
+        made = subprocess.run([sys.executable, ROOT / "tools/mksch.py", CASES / "cell_known.cir", folder], capture_output=True, text=True)
+        if made.returncode:
+            return False, made.stderr.strip() or "mksch failed"
+        (Path(folder) / "xschemrc").write_text((ROOT / "xschem/xschemrc").read_text())
+        os.makedirs(Path(os.environ.get("HOME", "/tmp")) / ".xschem", exist_ok=True)
+        subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", f"{folder}/xschemrc", "--tcl", "set undo_type memory; set top_is_subckt 1",
+                        "-o", folder, "-N", "cell_known.spice", f"{folder}/cell_known.sch"], capture_output=True, text=True, timeout=120)
+        netlist = Path(folder, "cell_known.spice")
+        text = netlist.read_text() if netlist.exists() else ""
+    wanted = [r"(?m)^\.subckt cell_known A B VSS$", r"(?m)^XM1 A B VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=2 ad=",
+              r"(?m)^XR1 A B VSS sky130_fd_pr__res_high_po_1p41 L=10 ", r"(?m)^Cw1 A VSS 5f"]
+    missing = [pattern for pattern in wanted if not re.search(pattern, text)]
+    return not missing, "netlist as described" if not missing else f"netlist lacks {missing[0]}"
+
+
+def schematic_garbled():
+    """A description line that is no device must stop the generator."""
+    with tempfile.TemporaryDirectory() as folder:
+        made = subprocess.run([sys.executable, ROOT / "tools/mksch.py", CASES / "cell_garbled.cir", folder], capture_output=True, text=True)
+    return made.returncode != 0, "refused: " + (made.stderr.strip().split("\n")[-1] if made.returncode else "accepted a garbled line")
+
+
+SCRIPTS = {"schematic_known": schematic_known, "schematic_garbled": schematic_garbled}
+
+
 def main():
     known = sorted(path.stem for path in CASES.glob("*.sp"))
     unlisted = [case for case in known if case not in EXPECTED and case not in MUST_FAIL]
@@ -61,6 +93,11 @@ def main():
     for case in sorted(EXPECTED) + MUST_FAIL + unlisted:
         ok, words = (False, "case has no expected answer") if case in unlisted else check(case)
         print(f"{'PASS' if ok else 'FAIL'} {case}: {words}")
+        passed += ok
+        failed += not ok
+    for name, test in SCRIPTS.items():
+        ok, words = test()
+        print(f"{'PASS' if ok else 'FAIL'} {name}: {words}")
         passed += ok
         failed += not ok
     print(f"{passed} passed, {failed} failed")

@@ -1,6 +1,6 @@
 startup measures, output still outside 1 percent at the load step: no start-up time
 .param tstep=25u tend=35u
-.csparam tstep={tstep} tend={tend} level=1.8
+.csparam tstep={tstep} tend={tend} level=1.8 edge=1
 Vout out_n 0 PWL(0 0 10u 1.2 24u 1.2 24.5u 1.1 35u 1.1)
 Vready ready_n 0 PWL(0 0 19.25u 0 19.251u 1.8)
 Venable enable_n 0 PWL(0 0 0.5u 0 0.501u 1.8)

@@ -1,6 +1,6 @@
 startup measures, a stray after READY and the larger error at no load: known answers
 .param tstep=25u tend=35u
-.csparam tstep={tstep} tend={tend} level=1.8
+.csparam tstep={tstep} tend={tend} level=1.8 edge=1
 Vout out_n 0 PWL(0 0 10u 1.2 21u 1.2 21.001u 1.22 22u 1.22 22.001u 1.208 25u 1.208 25.3u 1.198 35u 1.198)
 Vready ready_n 0 PWL(0 0 19.25u 0 19.251u 1.8)
 Venable enable_n 0 PWL(0 0 0.5u 0 0.501u 1.8)

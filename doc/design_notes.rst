@@ -1,0 +1,97 @@
+Design notes
+============
+
+Each entry is a failure met while building HULDO, with its cause and the fix.
+
+Kit model bins
+--------------
+
+ngspice stopped with ``Vsat ... is not positive`` (or ``Pclm ... is not positive``) on a
+trim DAC group of pfet_01v8 drawn as W=4, L=4, nf=4. ngspice picks the kit's bin by the
+instance's total width but evaluates it per finger, and the bin for 3 to 5 um of total width
+gives negative parameters for 1 um fingers. Such a group is drawn as two instances of W=2
+(nf=2). The same scan showed that an instance cannot be wider than about 1000 um, so the
+2400 um pass device is three instances of 800 um.
+
+Amplifier gain too low for the trimmed error
+--------------------------------------------
+
+The first amplifier (pair 40/1, load 160/0.5) had a DC gain of 35 dB. Calibration nulls the
+offset where OUT equals DIODE, which is near the 10 mA gate voltage, so at no load OUT sits
+about 0.35 V away and the output moved 7.5 mV between 0 and 10 mA at typical. Longer devices
+raise the output resistance without costing headroom in weak inversion: the pair is now 80/4
+and the load 160/2, for about 43 dB, and the load regulation at typical fell to 2.7 mV.
+
+Crossover below plan
+--------------------
+
+With the 40/1 pair the crossover was 0.9 MHz instead of 1.9 MHz, because the pair ran in
+moderate inversion with gm near 75 uS. Doubling W/L to 20 brought gm back towards weak
+inversion. Supply rejection at 100 kHz was still 24 dB at every corner, so the tail went from
+10 to 15 uA and the Miller capacitor to about 7.4 pF. The no-load phase margin was then kept
+above 55 degrees by a larger nulling resistor (about 10.7 kOhm), which moves the zero down to
+about 2 MHz.
+
+Dead operating point under a current-source load
+------------------------------------------------
+
+At ss, -40 C, the AC benches converged to VOUT = -12 V with the pass device off: an ideal
+10 mA current source admits that second solution, and ``.nodeset`` did not steer ngspice
+away from it. The AC and noise benches now load VOUT with a resistor that draws the same
+current at 1.2 V. The transient benches keep current sources, since they start from no load.
+
+Parameter named like a function
+-------------------------------
+
+A sweep parameter called ``ln`` made every kit device fail to evaluate, because ngspice reads
+it as the natural logarithm. Parameter names in benches avoid function names.
+
+Spike reducers set the loop ringing
+-----------------------------------
+
+The first reducers coupled VOUT through 9.8 pF into a biased flipped-voltage-follower input and
+mirrored the slope current about 40 times (64 for the overshoot side) into TAIL. On the block
+bench they gave 250 to 400 uA 10 ns into the edge. In the regulator every corner broke into a
+20 to 50 MHz relaxation oscillation after a load edge, with more than 1 V of undershoot. Two
+things combine. A tail boost reaches the gate before the mirror load can follow, so every boost
+first pulls the pass gate down, whatever the direction of the edge; for a rising VOUT that is
+positive feedback. And the reducer's rest-current servo leaves a fast diode that is off at rest,
+so a boost grows until DIODE reaches the rail, which makes the reducer act like a comparator on
+the slope; the ringing it causes then retriggers it. For this cut both output ratios are 3.6 and the coupling capacitor is 0.08 pF. With 0.2 pF
+the three corners settled but 3 of 20 mismatch samples at typical rang after the start-up
+bench's load step (up to 145 mV of error), 0.3 pF with a ratio of 7 already rings at ss,
+-40 C, and a stronger overshoot reducer that brought the overshoot to 17 mV at typical made the
+undershoot edge oscillate. At 0.08 pF the reducers take only 3 to 7 percent off the undershoot
+and nothing off the overshoot, so both rows stay open. A boost that helps both
+edges needs the pair to be steered before the tail grows, or a mirror fast enough to follow it.
+
+Bias unit assumed twice
+-----------------------
+
+The reducers were sized against an NB diode of W=4 L=2, while the bias block's diode is W=8 L=2,
+so every NB sink in them ran at half its current and the follower was slower than designed. The
+NB devices in both reducers were doubled in width to match the real diode.
+
+Comparator output latch
+-----------------------
+
+A NAND set-reset latch straight on the StrongARM outputs loaded them unequally according to the
+held state, and at ff, 85 C all three 1 mV decisions of the bench came out wrong. Inverters now
+buffer both outputs into a NOR latch, and the bench caps the time step at 0.1 ns, since a 0.5 ns
+step gave two false errors at ff, 85 C and 1.6 V.
+
+Isolation gate leaking into OUT
+-------------------------------
+
+A single lvt transmission gate with the pass gate held at VIN sits at Vsg = 0 and leaked about
+0.9 uA into OUT at ff, 85 C, which calibration reads as offset and which is beyond the DAC
+range. The tgate is now two gates in series with the middle node clamped low while open
+(4 pA into OUT).
+
+Pass device leakage at ff, 85 C
+-------------------------------
+
+With its gate held at VIN the 2400 um pass device still leaks 114 uA at ff, 85 C, 2.0 V and
+VOUT = 0 (46 uA at 1.6 V), more than the divider draws. The start-up bench at that corner still
+regulates at no load, since the leak is smaller at the working drain voltage. A longer channel
+would cut the leak at the cost of gate capacitance; it is listed as open.
