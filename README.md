@@ -27,7 +27,52 @@ spike reducers raise the amplifier's tail current while the output steps (dynami
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/huldo.toml` on 2026-12-24, run on this machine (8 cores,
+1 min 47 s) from the tree of the commit that adds this table; CI repeats the same run. Every
+figure is from the schematic netlists of the leaf cells with the logic in d_cosim. No figure is
+from an extracted layout or from the model yet, since neither exists.
+
+| Row | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|
+| Output error after start-up, typical | at most 12 mV | 3.19 mV | tt | schematic | met |
+| Output error after start-up, every corner | at most 12 mV | 4.94 mV | ff_hot | schematic | met |
+| Output error after trim, 0 to 10 mA | at most 6 mV | 4.94 mV | ff_hot | schematic | met |
+| Output error after trim, 20 mismatch samples | at most 6 mV | 4.22 mV | tt sample 12 | schematic | met |
+| Output error before trim (code 16) | printed | 3.67 to 5.73 mV | tt, ss_cold, ff_hot | schematic | measured |
+| Output error before trim, 20 mismatch samples | printed | 3.15 to 5.42 mV | tt | schematic | measured |
+| Enable to calibration done and output within 1 % | at most 30 us | 17.5 us | every corner | schematic | met |
+| No-load quiescent current | at most 120 uA | 107 uA | tt | schematic | met |
+| Undershoot, 0 to 10 mA in 0.3 us | at most 60 mV | 264 mV | ff_hot | schematic | missed, pending |
+| Overshoot, 10 to 0 mA in 0.3 us | at most 60 mV | 197 mV | ff_hot | schematic | missed, pending |
+| Undershoot, stretch | at most 40 mV | 264 mV | ff_hot | schematic | missed (stretch) |
+| Output noise, 100 Hz to 100 kHz, 10 mA | at most 60 uVrms | 11.3 uVrms | ff_hot | schematic | met |
+| Output noise, stretch | at most 30 uVrms | 11.3 uVrms | ff_hot | schematic | met (stretch) |
+| PSRR at 100 kHz, 10 mA, 1.6 to 2.0 V | at least 25 dB | 26.1 dB | ff_hot, 1.6 V | schematic | met |
+| Phase margin, 0 and 10 mA | at least 50 deg | 58.7 deg | ff_hot, no load | schematic | met |
+| Settling after each load edge into 6 mV (project row) | at most 2 us | 0.94 us | ff_hot | schematic | met |
+| Model undershoot against the transistors | at most 20 % | none | | model | not built, pending |
+| Logic bench failures, unknown outputs after reset | 0 | none | | | not built, pending |
+| Logic flow violations and slack | 0, at least 0 ns | none | | | not built, pending |
+
+The planted fault (the isolation gate's two controls swapped in the assembly) fails the
+typical output-error row, as the sign-off's fault check requires. The start-up at typical is
+plotted in doc/startup_tt.png.
+
+## Ports
+
+| Port | Direction | Value |
+|---|---|---|
+| VIN | supply | 1.6 to 2.0 V |
+| VSS | ground | 0 V |
+| VOUT | output | 1.2 V, 0 to 10 mA, 100 pF rail |
+| VREF | input | 0.9 V through 1 kOhm |
+| IBIAS | input | 5 uA into an NMOS diode |
+| CLK | input | 2 MHz |
+| EN | input | high enables; each rising edge resets the logic and starts a calibration. EN must be low whenever VIN is below 1.6 V and may rise only once VIN is within range, since the logic has no power-on reset. |
+| READY | output | high once the loop is closed after calibration, 36 clock cycles after EN rises |
+
+The quiescent current above does not include the calibration logic, which runs in d_cosim and
+draws nothing in simulation; its share comes from the flow's power report once the flow exists.
 
 ## Use
 
@@ -35,6 +80,11 @@ The main job is the start-up of the whole regulator at typical, with the logic i
 
     make && signoff sim signoff/huldo.toml startup --corner tt --samples 0
     python3 tools/plot_startup.py build/signoff/huldo.sim.startup/spec/startup/tt doc/startup_tt.png
+
+The plot needs matplotlib and numpy (`pip install matplotlib`). Other benches run the same way
+by name (untrimmed, load_step, noise, psrr, loop, and the block benches comparator, fbswitch,
+reducer and cosim); `make review-runs` and `make review-mismatch` repeat the design review's
+runs, which CI does not make.
 
 The tests are the ones CI runs:
 
