@@ -95,3 +95,21 @@ With its gate held at VIN the 2400 um pass device still leaks 114 uA at ff, 85 C
 VOUT = 0 (46 uA at 1.6 V), more than the divider draws. The start-up bench at that corner still
 regulates at no load, since the leak is smaller at the working drain voltage. A longer channel
 would cut the leak at the cost of gate capacitance; it is listed as open.
+
+Logic starting unknown in d_cosim
+---------------------------------
+
+Icarus starts every register unknown, and the logic's reset needs a falling edge of EN. With
+EN high from time zero every output stayed unknown, which the dac_bridge turns into mid-supply.
+The d_cosim wrapper now drives EN high and then low over the first two picoseconds before it
+follows its input. This only defines the simulator's start state; the chip itself relies on EN
+being low while VIN comes up, as the port table requires.
+
+Reducer input follower ringing
+------------------------------
+
+The flipped voltage follower that holds the reducer input rang at about 90 MHz on the coupling
+capacitor until its common-gate bias was decoupled with 0.2 pF. A later run gave a boost of 50
+to 170 uA about 0.4 us after an edge, because the follower cut off when VOUT moved the wrong way
+and the servo's hold node drifted. A sense copy of the follower device now opens the servo's
+resistor while the follower is cut off.
