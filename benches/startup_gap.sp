@@ -1,20 +1,5 @@
 HULDO start-up after a 0.5 us gap in EN, with recalibration from a partly discharged output
-.param ten=0.5u tgap=22u tstep=44u tend=54u
+* The second READY comes near 40 us, so the step at 46 us leaves the 5 us current window after it.
+.param ten=0.5u tgap=22u tstep=46u tend=56u
 .csparam tstep={tstep} tend={tend} level={vdd} edge=2
 .include startup.inc
-
-.control
-set num_threads=1
-save VOUT READY EN v(xdut.t0_d) v(xdut.t1_d) v(xdut.t2_d) v(xdut.t3_d) v(xdut.t4_d) i(vsupply)
-tran 5n $&tend 0 20n
-let out = v(VOUT)
-let ready = v(READY)
-let enable = v(EN)
-let bit0 = v(xdut.t0_d)
-let bit1 = v(xdut.t1_d)
-let bit2 = v(xdut.t2_d)
-let bit3 = v(xdut.t3_d)
-let bit4 = v(xdut.t4_d)
-let drawn = -i(vsupply)
-.endc
-.include measure_startup.inc
