@@ -27,8 +27,9 @@ spike reducers raise the amplifier's tail current while the output steps (dynami
 
 ## Results
 
-Figures from `signoff run signoff/huldo.toml` on 2026-12-24, run on this machine (8 cores,
-1 min 47 s) from the tree of the commit that adds this table; CI repeats the same run. Every
+Figures from `signoff run signoff/huldo.toml` as `bash .ci/run` made it on 2026-12-24 in a
+fresh clone of commit 45d6222 with an empty HOME (8 cores, 1 min 57 s for the whole CI
+run); CI repeats the same run. Every
 figure is from the schematic netlists of the leaf cells with the logic in d_cosim. No figure is
 from an extracted layout or from the model yet, since neither exists.
 
