@@ -10,7 +10,7 @@ Vinject inject 0 0 AC 1
 .control
 set num_threads=1
 op
-ac dec 40 1k 100meg
+ac dec 40 1 100meg
 let gain = -v(FB_TAP) / v(FB_RUN)
 .endc
 .include measure_loop.inc
