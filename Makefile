@@ -12,7 +12,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 .PHONY: all netlists schematics check-schematics logic clean
 all: netlists logic
 
-netlists: $(LEAVES:%=build/%.spice)
+# every cell, so that block benches can include a core part on its own
+netlists: $(CELLS:%=build/%.spice)
 
 # schematics are typed out from the cell descriptions and committed
 schematics: $(patsubst %,xschem/%.sch,$(CORE_PARTS) $(LEAVES))

@@ -10,6 +10,8 @@ Vinject inject 0 0 AC 1
 .control
 set num_threads=1
 op
+let vout_op = v(VOUT)
+set vout_dc = "$&vout_op"
 ac dec 40 1 100meg
 let gain = -v(FB_TAP) / v(FB_RUN)
 .endc

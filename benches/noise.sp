@@ -5,8 +5,9 @@ Rloop FB_TAP FB_RUN 0.001
 
 .control
 set num_threads=1
+op
+let vout_op = v(VOUT)
+set vout_dc = "$&vout_op"
 noise v(VOUT) Vref_source dec 50 100 100k
-setplot noise2
-let noise_uvrms = onoise_total * 1e6
-print noise_uvrms
 .endc
+.include measure_noise.inc

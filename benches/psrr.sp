@@ -6,8 +6,8 @@ Rloop FB_TAP FB_RUN 0.001
 .control
 set num_threads=1
 op
+let vout_op = v(VOUT)
+set vout_dc = "$&vout_op"
 ac dec 20 10k 1meg
-meas ac supply_gain_db find vdb(VOUT) at=100k
-let psrr_db = -supply_gain_db
-print psrr_db
 .endc
+.include measure_psrr.inc

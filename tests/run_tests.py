@@ -11,19 +11,34 @@ from pathlib import Path
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 
+LOAD_STEP_FIGURES = ["undershoot_mv", "overshoot_mv", "settle_us", "extrema", "ripple_mv"]
+
 # case: {figure: (value, tolerance)}; None as a value means the figure must not be printed
 EXPECTED = {
     "startup_ready_last": {"t_ready_us": (18.75, 0.02), "code": (22, 0), "error_mv": (5.0, 0.05), "iq_ua": (100, 0.5)},
     "startup_stray_last": {"t_ready_us": (21.5, 0.02), "code": (18, 0), "error_mv": (8.0, 0.05), "iq_ua": (40, 0.5)},
     "startup_second_edge": {"t_ready_us": (18.0, 0.02), "code": (22, 0)},
     "startup_never_settles": {"t_ready_us": (None, 0), "error_mv": (100, 0.5)},
-    "load_step_known": {"undershoot_mv": (50, 0.5), "overshoot_mv": (30, 0.5), "settle_us": (0.4617, 0.01)},
-    "load_step_late_ring": {"undershoot_mv": (20, 0.5), "overshoot_mv": (63, 0.5), "settle_us": (2.5005, 0.01)},
+    "load_step_known": {"undershoot_mv": (50, 0.5), "overshoot_mv": (30, 0.5), "settle_us": (0.4617, 0.01),
+                        "extrema": (1, 0), "ripple_mv": (0, 0.01)},
+    "load_step_late_ring": {"undershoot_mv": (20, 0.5), "overshoot_mv": (63, 0.5), "settle_us": (2.5005, 0.01),
+                            "extrema": (2, 0), "ripple_mv": (0, 0.01)},
+    "load_step_ring_rise": {"undershoot_mv": (50, 0.5), "overshoot_mv": (30, 0.5), "settle_us": (0.3846, 0.01),
+                            "extrema": (3, 0), "ripple_mv": (3.0, 0.05)},
+    "load_step_ring_fall": {"undershoot_mv": (40, 0.5), "overshoot_mv": (35, 0.5), "settle_us": (0.4773, 0.01),
+                            "extrema": (4, 0), "ripple_mv": (4.0, 0.05)},
+    "load_step_stuck_high": {name: (None, 0) for name in LOAD_STEP_FIGURES},
+    "load_step_low_at_full": {name: (None, 0) for name in LOAD_STEP_FIGURES},
     "loop_two_poles": {"ugf_hz": (0.995e6, 0.01e6), "pm_deg": (84.29, 0.3)},
     "loop_inverted": {"ugf_hz": (None, 0), "pm_deg": (None, 0)},
+    "loop_not_regulating": {"ugf_hz": (None, 0), "pm_deg": (None, 0)},
+    "psrr_known": {"psrr_db": (20.0, 0.05)},
+    "psrr_not_regulating": {"psrr_db": (None, 0)},
+    "noise_known": {"noise_uvrms": (0.910, 0.005)},
+    "noise_not_regulating": {"noise_uvrms": (None, 0)},
 }
 # cases whose input is missing or garbled, so that ngspice must report an error
-MUST_FAIL = ["startup_missing_ready", "load_step_missing_out"]
+MUST_FAIL = ["startup_missing_ready", "load_step_missing_out", "loop_missing_vout"]
 
 
 def figures(text):

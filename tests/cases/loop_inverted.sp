@@ -7,6 +7,7 @@ Ebuffer second 0 pole1 0 1
 Rsecond second pole2 1k
 Csecond pole2 0 15.9155p
 .control
+set vout_dc = 1.2
 ac dec 200 10 1g
 let gain = -v(pole2)
 .endc

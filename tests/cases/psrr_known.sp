@@ -1,0 +1,10 @@
+psrr measures: 20 dB of attenuation at 100 kHz from a 9:1 divider
+Vsupply supply 0 DC 1.8 AC 1
+R1 supply VOUT 9k
+R2 VOUT 0 1k
+.control
+set vout_dc = 1.195
+ac dec 20 10k 1meg
+.endc
+.include ../../benches/measure_psrr.inc
+.end
