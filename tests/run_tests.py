@@ -36,9 +36,11 @@ EXPECTED = {
     "psrr_not_regulating": {"psrr_db": (None, 0)},
     "noise_known": {"noise_uvrms": (0.910, 0.005)},
     "noise_not_regulating": {"noise_uvrms": (None, 0)},
+    "leakage_known": {"leak_share_pct": (25.0, 0.01)},
+    "leakage_reversed_divider": {"leak_share_pct": (None, 0)},
 }
 # cases whose input is missing or garbled, so that ngspice must report an error
-MUST_FAIL = ["startup_missing_ready", "load_step_missing_out", "loop_missing_vout"]
+MUST_FAIL = ["startup_missing_ready", "load_step_missing_out", "loop_missing_vout", "leakage_missing_divider"]
 
 
 def figures(text):
