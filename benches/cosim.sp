@@ -37,36 +37,19 @@ set num_threads=1
 save v(VIN) v(enable_in) v(HOLD_D) v(SHORT_D) v(CMPEN_D) v(BOOST_D) v(READY_D)
 + v(T0_D) v(T1_D) v(T2_D) v(T3_D) v(T4_D) v(comparator_clock)
 tran 1n 20u 0 5n
-meas tran supply find v(VIN) at=19.5u
-let half = supply / 2
-
-* reset levels, with an unknown output at mid-supply counted as wrong
-let window = time gt 5n and time lt 1u
-let reset_errors = vecmax(window and (v(HOLD_D) lt 0.9 * supply))
-let reset_errors = reset_errors + vecmax(window and (v(SHORT_D) + v(CMPEN_D) + v(BOOST_D) + v(READY_D) gt 0.1 * supply))
-let reset_errors = reset_errors + vecmax(window and (v(T0_D) + v(T1_D) + v(T2_D) + v(T3_D) + v(T4_D) gt 0.1 * supply))
-
-* start-up
-meas tran t_enable when v(enable_in)=$&half rise=1
-meas tran t_ready when v(READY_D)=$&half rise=1
-meas tran strobe_area integ v(comparator_clock) from=1u to=20u
-let t_ready_us = (t_ready - t_enable) * 1e6
-* Each clean strobe is one 250 ns high phase of CLK, so its area counts the pulses.
-let pulses = strobe_area / (supply * 250n)
-
-* code after READY
-meas tran bit0 find v(T0_D) at=19.5u
-meas tran bit1 find v(T1_D) at=19.5u
-meas tran bit2 find v(T2_D) at=19.5u
-meas tran bit3 find v(T3_D) at=19.5u
-meas tran bit4 find v(T4_D) at=19.5u
-let code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
-let errors = (bit4 lt half) + (bit3 gt half) + (bit2 lt half) + (bit1 lt half) + (bit0 gt half)
-
-print code
-print errors
-print t_ready_us
-print pulses
-print reset_errors
+let rail = v(VIN)
+let enable = v(enable_in)
+let hold = v(HOLD_D)
+let short = v(SHORT_D)
+let compare_enable = v(CMPEN_D)
+let boost = v(BOOST_D)
+let ready = v(READY_D)
+let bit0 = v(T0_D)
+let bit1 = v(T1_D)
+let bit2 = v(T2_D)
+let bit3 = v(T3_D)
+let bit4 = v(T4_D)
+let strobe = v(comparator_clock)
 .endc
+.include measure_cosim.inc
 .end

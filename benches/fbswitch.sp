@@ -70,58 +70,48 @@ Vpass vout 0 0
 .control
 set num_threads=1
 
-* operating point: switch and bias figures
+* operating point: switches and bias
 op
-let r_on_ohm = max((v(b1)-0.9)/10u, (0.9-v(b2))/10u)
-print r_on_ohm
-let off_leak_na = -1e9*i(vfb_a3)
-print off_leak_na
-let tgate_off_leak_na = 1e9*i(vleak_a)
-print tgate_off_leak_na
-let nb_v = v(nb)
-let pb_v = v(pb)
-let bias_ua = 5 - 1e6*i(vbias)
-let pb_branch_ua = -1e6*i(vbias)
-let tail_ua = -1e6*i(vtail)
-let dac_unit_na = 1e9*i(vunit)
-print nb_v pb_v bias_ua pb_branch_ua tail_ua dac_unit_na
+set switch_plot = $curplot
+let forward_end = v(b1)
+let reverse_end = v(b2)
+let off_current = i(vfb_a3)
+let tgate_off_current = i(vleak_a)
+let nb_level = v(nb)
+let pb_level = v(pb)
+let bias_current = i(vbias)
+let tail_current = i(vtail)
+let unit_current = i(vunit)
 
-* tgate resistance at 0.5 V, 1.4 V and its worst over 0.4 V to VIN
+* tgate at 0.5 V, 1.4 V and swept over 0.4 V to VIN
 alterparam level=0.5
 reset
 op
-let tgate_r_low_ohm = -1m/i(vtg_b)
-print tgate_r_low_ohm
+set tgate_low_plot = $curplot
+let tgate_current = i(vtg_b)
 alterparam level=1.4
 reset
 op
-let tgate_r_high_ohm = -1m/i(vtg_b)
-print tgate_r_high_ohm
+set tgate_high_plot = $curplot
+let tgate_current = i(vtg_b)
 dc vtg_a 0.4 1.6 0.01
-let tgate_r = -1m/i(vtg_b)
-let tgate_r_max_ohm = vecmax(tgate_r)
-print tgate_r_max_ohm
+set tgate_sweep_plot = $curplot
+let tgate_current = i(vtg_b)
 
-* capacitance on the amplifier side of the open tgate, and of a closed fbswitch on its node
+* capacitance probes at 1 MHz
 ac lin 1 1meg 1meg
-let tgate_off_ca_ff = 1e15*abs(imag(i(vcap_tg)))/(2*pi*1meg)
-let fbswitch_c_ff = 1e15*abs(imag(i(vcap_fb)))/(2*pi*1meg)
-print tgate_off_ca_ff fbswitch_c_ff
+set probe_plot = $curplot
+let tgate_probe_current = i(vcap_tg)
+let fbswitch_probe_current = i(vcap_fb)
 
 * hold transient
 tran 1n 2u
-meas tran hold_edge when v(hold_n)=0.8 fall=1
-meas tran supply find v(vin) at=2u
-let settled = supply-10m
-meas tran gate_high when v(gate)=settled rise=1
-let pullup_ns = 1e9*(gate_high-hold_edge)
-meas tran pass_current find i(vpass) at=2u
-let pass_leak_na = 1e9*pass_current
-meas tran gate_end find v(gate) at=2u
-let gate_drop_uv = 1e6*(supply-gate_end)
-meas tran out_high max v(out) from=100n to=2u
-meas tran out_low min v(out) from=100n to=2u
-let tgate_kick_mv = 1e3*max(out_high-0.4, 0.4-out_low)
-print pullup_ns gate_drop_uv pass_leak_na tgate_kick_mv
+set hold_plot = $curplot
+let rail = v(vin)
+let hold_drive = v(hold_n)
+let pass_gate = v(gate)
+let pass_drawn = i(vpass)
+let amplifier_side = v(out)
 .endc
+.include measure_fbswitch.inc
 .end

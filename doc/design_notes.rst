@@ -113,3 +113,13 @@ capacitor until its common-gate bias was decoupled with 0.2 pF. A later run gave
 to 170 uA about 0.4 us after an edge, because the follower cut off when VOUT moved the wrong way
 and the servo's hold node drifted. A sense copy of the follower device now opens the servo's
 resistor while the follower is cut off.
+
+Measures spread over several analyses
+-------------------------------------
+
+The switch bench takes its figures from three operating points, a DC sweep, an AC point and a
+transient. Each analysis opens a new plot, and a vector made with ``let`` in one plot is not
+seen from the next, so its measurement block could not simply follow the last analysis. The
+bench now stores each plot's name (``set switch_plot = $curplot``) next to the vectors it names,
+and the block visits the plots with ``setplot``. A missing name stops with an error, which the
+test of a deck that forgets one relies on.

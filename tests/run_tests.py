@@ -21,9 +21,30 @@ EXPECTED = {
     "load_step_late_ring": {"undershoot_mv": (20, 0.5), "overshoot_mv": (63, 0.5), "settle_us": (2.5005, 0.01)},
     "loop_two_poles": {"ugf_hz": (0.995e6, 0.01e6), "pm_deg": (84.29, 0.3)},
     "loop_inverted": {"ugf_hz": (None, 0), "pm_deg": (None, 0)},
+    "comparator_known": {"errors": (0, 0), "decision_ns": (60.8, 0.05), "kick_mv": (9, 0.01), "idle_na": (290, 0.5)},
+    "comparator_slow_fall": {"errors": (0, 0), "decision_ns": (60.8, 0.05), "kick_mv": (7, 0.01), "idle_na": (150, 0.5)},
+    "comparator_wrong_first": {"errors": (1, 0), "decision_ns": (50.8, 0.05), "kick_mv": (6, 0.01), "idle_na": (150, 0.5)},
+    "comparator_kick_first_down": {"kick_mv": (8, 0.01)},
+    "comparator_kick_middle_down": {"kick_mv": (8, 0.01)},
+    "comparator_kick_last_up": {"kick_mv": (8, 0.01)},
+    "fbswitch_forward_worse": {"r_on_ohm": (3000, 1), "off_leak_na": (0.9, 0.001), "tgate_off_leak_na": (0.4, 0.001),
+                               "nb_v": (0.5, 0.001), "pb_v": (1.2, 0.001), "bias_ua": (6, 0.001), "pb_branch_ua": (1, 0.001),
+                               "tail_ua": (15, 0.01), "dac_unit_na": (50, 0.05), "tgate_r_low_ohm": (750, 0.5),
+                               "tgate_r_high_ohm": (800, 0.5), "tgate_r_max_ohm": (1000, 0.5), "tgate_off_ca_ff": (20, 0.01),
+                               "fbswitch_c_ff": (40, 0.01), "pullup_ns": (238.44, 0.05), "gate_drop_uv": (500, 1),
+                               "pass_leak_na": (250, 0.1), "tgate_kick_mv": (35, 0.01)},
+    "fbswitch_reverse_worse": {"r_on_ohm": (3500, 1), "off_leak_na": (0.5, 0.001), "tgate_off_leak_na": (0.1, 0.001),
+                               "nb_v": (0.45, 0.001), "pb_v": (0.7, 0.001), "bias_ua": (7, 0.001), "pb_branch_ua": (2, 0.001),
+                               "tail_ua": (10, 0.01), "dac_unit_na": (100, 0.05), "tgate_r_low_ohm": (700, 0.5),
+                               "tgate_r_high_ohm": (1060, 0.5), "tgate_r_max_ohm": (1140, 0.5), "tgate_off_ca_ff": (50, 0.01),
+                               "fbswitch_c_ff": (10, 0.01), "pullup_ns": (633.44, 0.05), "gate_drop_uv": (2000, 1),
+                               "pass_leak_na": (40000, 1), "tgate_kick_mv": (45, 0.01)},
+    "cosim_known": {"code": (22, 0), "errors": (0, 0), "t_ready_us": (17.75, 0.002), "pulses": (5, 0.01), "reset_errors": (0, 0)},
+    "cosim_wrong_code": {"code": (13, 0), "errors": (4, 0), "t_ready_us": (14.75, 0.002), "pulses": (4, 0.01), "reset_errors": (3, 0)},
 }
 # cases whose input is missing or garbled, so that ngspice must report an error
-MUST_FAIL = ["startup_missing_ready", "load_step_missing_out"]
+MUST_FAIL = ["startup_missing_ready", "load_step_missing_out", "comparator_missing_strobe", "comparator_stuck",
+             "fbswitch_missing_plot", "fbswitch_missing_current", "cosim_missing_strobe", "cosim_never_ready"]
 
 
 def figures(text):

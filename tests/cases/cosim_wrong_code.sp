@@ -1,0 +1,35 @@
+logic measures: code 13 (22 read backwards), four strobes, every reset group wrong
+* EN rises through 0.9 V at 1.501 us and READY at 16.251 us; four strobes; in the reset window HOLD
+* dips to 1 V, BOOST sits at mid-supply and two trim bits are high
+Vrail rail_n 0 1.8
+Venable enable_n 0 PWL(0 0 1.5u 0 1.502u 1.8)
+Vhold hold_n 0 PWL(0 1.8 0.5u 1.8 0.502u 1.0 0.6u 1.0 0.602u 1.8 16u 1.8 16.002u 0)
+Vshort short_n 0 PWL(0 0 1.2u 0 1.202u 1.8 16u 1.8 16.002u 0)
+Vcompare compare_n 0 PWL(0 0 4u 0 4.002u 1.8 16u 1.8 16.002u 0)
+Vboost boost_n 0 PWL(0 0 0.3u 0 0.302u 0.9 0.4u 0.9 0.402u 0 18.75u 0 18.752u 1.8)
+Vready ready_n 0 PWL(0 0 16.25u 0 16.252u 1.8)
+Vb4 b4 0 PWL(0 0 0.2u 0 0.202u 1.8 0.3u 1.8 0.302u 0)
+Vb3 b3 0 PWL(0 0 0.2u 0 0.202u 1.8 0.3u 1.8 0.302u 0 6u 0 6.002u 1.8)
+Vb2 b2 0 PWL(0 0 8u 0 8.002u 1.8)
+Vb1 b1 0 PWL(0 0)
+Vb0 b0 0 PWL(0 0 12u 0 12.002u 1.8)
+Vstrobe strobe_n 0 PULSE(0 1.8 2.5u 2n 2n 248n 2u 4)
+Rload rail_n 0 1k
+.control
+tran 1n 20u 0 5n
+let rail = v(rail_n)
+let enable = v(enable_n)
+let hold = v(hold_n)
+let short = v(short_n)
+let compare_enable = v(compare_n)
+let boost = v(boost_n)
+let ready = v(ready_n)
+let bit0 = v(b0)
+let bit1 = v(b1)
+let bit2 = v(b2)
+let bit3 = v(b3)
+let bit4 = v(b4)
+let strobe = v(strobe_n)
+.endc
+.include ../../benches/measure_cosim.inc
+.end
