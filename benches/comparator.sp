@@ -1,16 +1,32 @@
-comparator decision on 1 mV
-* Inputs sit where the amplifier puts OUT and DIODE: 0.5 V at 1.6 V, 0.86 V at 1.8 V, 1.2 V at 2.0 V.
-.param vcm={0.5+1.75*(vdd-1.6)}
-
+comparator decision on 1 mV at the level calibration gives
 * supplies, the comparator on its own source for its idle current
 Vin vin 0 {vdd}
 Vcomparator vin_comparator 0 {vdd}
 Vss vss 0 0
 
+* Calibration shorts both amplifier inputs to VREF, so OUT and DIODE sit near the mirror's diode
+* level. A replica of the amplifier at balance sets that level: both halves of its pair and
+* mirror share one node, and the DAC's mid-code share feeds it from both sides, so each 160/2
+* device carries and drops what the real diode does.
+Vreference reference 0 0.9
+Ibias 0 ibias 5u
+Rsource ibias 0 10Meg
+Csource ibias 0 1p
+Xbias vin 0 ibias nb pb bias
+XMpair_diode level reference tail 0 sky130_fd_pr__nfet_01v8_lvt W=80 L=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMpair_out level reference tail 0 sky130_fd_pr__nfet_01v8_lvt W=80 L=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMtail1 tail nb 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMtail2 tail nb 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMtail3 tail nb 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdiode level level vin vin sky130_fd_pr__pfet_01v8 W=160 L=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+XMmirror level level vin vin sky130_fd_pr__pfet_01v8 W=160 L=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+XMtrim_diode level pb vin vin sky130_fd_pr__pfet_01v8 W=16 L=4 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+XMtrim_out level pb vin vin sky130_fd_pr__pfet_01v8 W=16 L=4 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+
 * amplifier outputs, 1 MOhm and 0.15 pF each; the difference is +1, -1, +1 mV for the three trials
 Vdiff diff 0 PWL(0 0.5m 1.7u 0.5m 1.71u -0.5m 3.7u -0.5m 3.71u 0.5m)
-Bp sp 0 V={vcm+v(diff)}
-Bn sn 0 V={vcm-v(diff)}
+Bp sp 0 V={v(level)+v(diff)}
+Bn sn 0 V={v(level)-v(diff)}
 Rp sp inp 1Meg
 Rn sn inn 1Meg
 Cp inp 0 0.15p

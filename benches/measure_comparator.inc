@@ -25,6 +25,8 @@ print decision_ns
 meas tran base1 find plus_input at=1.24u
 meas tran base2 find plus_input at=3.24u
 meas tran base3 find plus_input at=5.24u
+let input_v = base1
+print input_v
 meas tran high1 max plus_input from=1.24u to=1.7u
 meas tran low1 min plus_input from=1.24u to=1.7u
 meas tran high2 max plus_input from=3.24u to=3.7u

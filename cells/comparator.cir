@@ -1,7 +1,7 @@
 * StrongARM comparator with set-reset latch
 .subckt comparator VIN VSS INP INN CLK Q
-XM1 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 mult=1 $ clocked tail; it settles at ground within a nanosecond, so the pair keeps its drive with inputs at 0.5 V
-XM2 DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.4 nf=1 mult=1 $ input pair, 2/0.4: about 8 fF of gate, 51 ns for 1 mV at 0.5 V at ss and -40 C, 6 mV offset sigma that the amplifier gain makes small
+XM1 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 mult=1 $ clocked tail; it settles at ground within a nanosecond, so the pair keeps its drive with inputs near 0.45 V
+XM2 DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.4 nf=1 mult=1 $ input pair, 2/0.4: about 8 fF of gate, 187 ns for 1 mV at the 0.454 V that calibration gives at ss, -40 C and 1.6 V, 6 mV offset sigma that the amplifier gain makes small
 XM3 DN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.4 nf=1 mult=1 $ input pair
 XM4 XP XN DP VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 mult=1 $ latch NMOS, narrow to keep XP and XN light
 XM5 XN XP DN VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 mult=1 $ latch NMOS

@@ -123,3 +123,39 @@ seen from the next, so its measurement block could not simply follow the last an
 bench now stores each plot's name (``set switch_plot = $curplot``) next to the vectors it names,
 and the block visits the plots with ``setplot``. A missing name stops with an error, which the
 test of a deck that forgets one relies on.
+
+Comparator input level during calibration
+-----------------------------------------
+
+The comparator bench first held its inputs at 0.5 + 1.75 (VIN - 1.6) V, a straight line through
+the levels the plan guessed. A start-up run that saved DIODE showed the real level lower at every
+corner, and it barely moves during the search (by at most 0.5 mV over the five trials):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DIODE in the start-up bench
+     - Replica in the comparator bench
+     - Old bench level
+   * - tt, 1.8 V, 27 C
+     - 0.785 V
+     - 0.784 V
+     - 0.85 V
+   * - ss, 1.6 V, -40 C
+     - 0.455 V
+     - 0.454 V
+     - 0.50 V
+   * - ff, 2.0 V, 85 C
+     - 1.099 V
+     - 1.098 V
+     - 1.20 V
+
+The bench now takes its level from a replica of the amplifier at balance (both halves of the
+pair and the mirror on one node, the three tail units on NB from the bias cell, and the DAC's
+mid-code share from both sides), which tracks the real node within 1 mV. At ss, -40 C the
+decision on 1 mV takes 187 ns, against the 250 ns strobe and the plan's 200 ns. The input pair
+is in weak inversion there, so the time grows steeply as the level falls: with both inputs
+10 mV lower it takes 249 ns, 20 mV lower the bench gets one wrong decision, and 30 mV lower
+two. The level has about 10 mV of margin, so a larger ss spread, a supply below 1.6 V or a
+stronger mirror current would need a faster comparator.
