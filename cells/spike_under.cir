@@ -1,35 +1,44 @@
-* Undershoot reducer: sinks extra tail current while VOUT falls
+* Undershoot reducer: sinks current from OUT through an extra REF-side device while VOUT falls
 * NB is the gate of the bias block's nfet_01v8_lvt W=8 L=2 diode at 5 uA, so a W=4 L=4 unit sinks about 1.4 uA.
-.subckt spike_under VIN VSS VOUT TAIL BOOST_EN NB
+.subckt spike_under VIN VSS VOUT REF OUT BOOST_EN NB
 
 * slope input
-XC1 VOUT COUPLE sky130_fd_pr__cap_mim_m3_1 W=6 L=6 $ about 0.08 pF; with 0.2 pF three of 20 mismatch samples, and with 0.3 pF the typical circuit at ss, -40 C, ring after a load edge
-XR1 COUPLE INPUT VSS sky130_fd_pr__res_high_po_5p73 L=2 $ about 180 Ohm, wide and short so that it adds under 2 ns to the input
+XC1 VOUT COUPLE sky130_fd_pr__cap_mim_m3_1 W=31 L=31 $ about 2 pF, so that 1 V/us gives 2 uA of displacement current
+XR1 COUPLE INPUT VSS sky130_fd_pr__res_high_po_0p35 L=1.5 $ about 1.5 kOhm, a zero that damps the follower on the coupling capacitor
 
 * flipped voltage follower holding INPUT
-XM1 GATE BIAS INPUT VIN sky130_fd_pr__pfet_01v8_lvt W=6 L=1 nf=2 $ common gate at 2.9 uA, wide for gm and long for gain so that INPUT moves little
-XM2 INPUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=0.45 L=0.25 $ 1.6 uA at rest plus the slope current, near minimum so that GATE stays light and fast
-XM3 DIODE GATE VIN VIN sky130_fd_pr__pfet_01v8 W=1.15 L=0.25 $ copies M2 about 3 times into DIODE, counting the gain from its higher drain voltage at L=0.25
-XM4 GATE NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 $ two 1.4 uA units, the follower's tail
-XM11 INPUT BIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.84 L=2 nf=2 $ 1.2 uA into INPUT, so M1 runs at 2.9 uA for speed while M2 and M3 rest low
+XM1 GATE BIAS INPUT VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 $ common gate, wide for gm at 2.8 uA
+XM2 INPUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 $ 2.8 uA at rest plus the slope current
+XM3 CASCODE GATE VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 $ copy of M2
+XM13 LIMIT BIAS CASCODE VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=8 $ cascode on BIAS, four times M1 so that M3 keeps its drain voltage up to about 30 uA
+XM4 GATE NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 $ two units, 2.8 uA, the follower's tail and M2's rest current
 
 * common-gate bias
-XM5 BIAS BIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 $ dense diode, so INPUT sits about 0.2 V under VIN at every corner
-XM6 BIAS NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8 $ 0.75 uA
-XC2 BIAS VIN sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF, holds BIAS still; without it the follower rings at 90 MHz on the coupling capacitor
+XM5 BIAS BIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=2 $ dense diode at M6's current, so INPUT sits about 0.25 V under VIN
+XM6 BIAS NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 $ one unit
+XC2 BIAS VIN sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF, holds BIAS still
 
-* rest cancellation
-XM7 DIODE HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.8 nf=5 $ slow diode for the rest current of M3 (4.8 uA), lvt and wide so M9 keeps 0.2 uA of it (0.6 uA at ff_hot)
-XR2 SWITCHED HOLD VSS sky130_fd_pr__res_high_po_0p35 L=500 $ about 500 kOhm; any lower loads DIODE during a boost, any longer loads it with its own capacitance
-XC3 HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=24 L=24 $ 1.15 pF, with R2 and M7's gate a 0.6 us hold, long against the edge and short against start-up
+* rest subtraction
+XM7 LIMIT NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=4 nf=2 $ 1.12 times M4, so that about 0.35 uA of slope current (0.17 V/us) goes to the clamp M19 before the diode below conducts; this margin keeps mismatch from lifting the rest current
 
-* hold freeze while M2 is cut off
-XM12 SENSE GATE VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 $ copy of M2, light on GATE; held in triode by M13, so it costs only 0.15 uA
-XM13 SENSE NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=6 $ 0.15 uA, so SENSE falls once M2 drops to about a tenth of its rest current
-XM14 DIODE SENSE SWITCHED VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 $ opens R2 while VOUT rises faster than M2's rest current can follow, which would otherwise drag HOLD down and give a late boost
+* keep-alive clamp
+XM17 KEEP BIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 $ about 60 nA, a 1/24 copy of M5
+XM18 KEEP KEEP REPLICA VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 $ level shift, copied by M19
+XM20 REPLICA REPLICA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 $ replica of the diode M8 at M17 current
+XM19 VIN KEEP LIMIT VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.5 $ supplies the subtraction excess at about twice the density of M18, holding LIMIT where M8 carries about 30 nA, so the diode starts at once but sinks little from OUT at rest
 
-* output
-XM8 DIODE DIODE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $ fast diode, std so that it stays off at rest beside M7; drains DIODE after the edge
-XM9 DRAIN DIODE VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 $ 3.6 times M8; with 40 to 64 times the boost retriggers on the ringing it causes
-XM10 TAIL BOOST_EN DRAIN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 $ enable switch, 70 mV at 700 uA; off, it leaves TAIL untouched whatever VOUT does
+* load sense
+XM14 DUMP OUT VIN VIN sky130_fd_pr__pfet_01v8 W=2.4 L=0.15 $ replica of the pass device at 1/1000, gate on OUT: 10 uA at full load, 0.1 uA idle
+XM15 DUMP DUMP SHIFT VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.5 $ raises DUMP above SHIFT by the log of the replica current
+XM16 VIN REF SHIFT VSS sky130_fd_pr__nfet_01v8_lvt W=2.1 L=0.5 $ follower from REF, 2.5 times M15's width
+XM21 SHIFT NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=4 $ about 2 uA for the follower
+
+* expansive mirror
+XM8 LIMIT LIMIT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 $ lvt diode, long so that it leaves weak inversion near 0.3 uA
+XM9 DRAIN LIMIT VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 $ standard output 0.1 V above the diode threshold: about twice the input at rest and 30 times once the diode is in strong inversion
+
+* enable and split input device
+XM10 DRAIN BOOST_EN SWITCHED VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 $ enable switch
+XM12 OUT REF SWITCHED VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2 $ extra REF-side input device; its drain pulls the pass gate down at once
+XM22 VIN DUMP SWITCHED VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2 $ same as M12 with its gate on DUMP, so it takes a share of the boost that grows as the load current, about 0.4 mA for half
 .ends

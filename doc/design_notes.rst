@@ -159,3 +159,46 @@ is in weak inversion there, so the time grows steeply as the level falls: with b
 10 mV lower it takes 249 ns, 20 mV lower the bench gets one wrong decision, and 30 mV lower
 two. The level has about 10 mV of margin, so a larger ss spread, a supply below 1.6 V or a
 stronger mirror current would need a faster comparator.
+
+Split-device reducers with an expansive transfer
+------------------------------------------------
+
+The reducers now reach OUT on their own. Each couples VOUT through about 2 pF
+into a flipped voltage follower, copies the follower's device through a cascode,
+subtracts a fixed NB-derived current and feeds the rest into an expansive mirror
+(an lvt diode driving a standard-threshold output, whose gain rises about twenty
+times as the diode leaves weak inversion). The undershoot side sinks OUT through an
+extra REF-side device; the overshoot side pushes OUT through a PMOS mirror with an
+hvt output. Four failures shaped this cut.
+
+The first version oscillated after the load step at 25 to 30 MHz with VOUT
+swinging 0.9 to 1.5 V at 10 mA (1036 mV in the bench at typical). Copies of the
+load-step deck with an ideal slope current into OUT show why: a first-order lag of
+even 60 ns is harmless, but any second pole of 1 ns or more in the sensing path
+makes a 60 pF slope loop oscillate at 10 mA, because its loop gain there is about
+40 dB flat to hundreds of MHz. A follower on a 2 pF capacitor is a second-order
+loop near 30 to 50 MHz with little damping, so the slope loop at full load has to
+be kept weak. A replica of the pass device at 1/1000 (gate on OUT) now steers the
+undershoot boost into a dump device as the load rises, half of it near 0.4 mA.
+In the same ideal copies this load-divided gain with 30 ns and 6 ns poles gave 90
+to 100 mV of undershoot, which is about what the transistors reach.
+
+A copy of the follower device without a cascode ran 24 % above it (0.15 V against
+1.2 V of drain voltage), which lifted the rest current of the expansive mirror to
+several microamps. The copy now has a cascode on the follower's own bias.
+
+With the subtraction set equal to the rest current, mismatch left the mirror
+diode carrying up to a microamp in some samples, and the idle output moved up to
+22 mV. The subtraction is now 12 % larger than the rest current, and a keep-alive
+follower supplies the excess, holding the diode near 30 nA from a replica diode, so
+the rest point no longer depends on the subtraction and the diode never starts from
+cut-off.
+
+The same excess raised the idle output through the REF-side device: the trimmed
+error at ff_hot went from 4.94 to 6.13 mV. Running the keep-alive follower at twice
+the replica's density halved the diode's rest current and brought it to 5.38 mV.
+
+The overshoot reducer stays weak. Raising its threshold with the load blocked it
+for the whole overshoot, whose slope stays near 0.5 V/us, and lowering the
+threshold or raising its gain made the 10 mA loop ring. Undershoot and overshoot
+remain far above 60 mV.
