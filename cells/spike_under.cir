@@ -35,7 +35,7 @@ XM21 SHIFT NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=4 $ about 2 uA for the f
 
 * expansive mirror
 XM8 LIMIT LIMIT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 $ lvt diode, long so that it leaves weak inversion near 0.3 uA
-XM9 DRAIN LIMIT VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 $ standard output 0.1 V above the diode threshold: about twice the input at rest and 30 times once the diode is in strong inversion
+XM9 DRAIN LIMIT VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 $ standard output 0.1 V above the diode threshold: about the input at rest and 15 times once the diode is in strong inversion; at twice this width the boost came in three bursts on one edge
 
 * enable and split input device
 XM10 DRAIN BOOST_EN SWITCHED VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 $ enable switch
