@@ -4,6 +4,7 @@ HULDO load step, 0 to 10 mA and back with 0.3 us edges
 .csparam trise={trise} tfall={tfall} tend={tend}
 .include operating.inc
 Rloop FB_TAP FB_RUN 0.001
+Rsense VOUT SENSE 0.001
 Iload VOUT 0 PWL(0 0 {trise} 0 {trise+0.3u} 10m {tfall} 10m {tfall+0.3u} 0)
 
 .control

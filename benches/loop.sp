@@ -6,6 +6,7 @@ HULDO loop gain, broken between the divider tap and the run switch
 Lbreak FB_TAP FB_RUN 1g
 Cinject FB_RUN inject 1
 Vinject inject 0 0 AC 1
+Rsense VOUT SENSE 0.001
 
 .control
 set num_threads=1

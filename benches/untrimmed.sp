@@ -2,6 +2,7 @@ HULDO output error before trim, code 16
 .param bit0=0 bit1=0 bit2=0 bit3=0 bit4=1 ac_supply=0 ac_reference=0 iload=0 boost=1
 .include operating.inc
 Rloop FB_TAP FB_RUN 0.001
+Rsense VOUT SENSE 0.001
 
 .control
 set num_threads=1

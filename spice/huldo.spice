@@ -1,13 +1,13 @@
 * HULDO regulator, assembled by hand from the leaf cells
 
-* Analog part with the kit cells at every crossing to the logic. FB_TAP and FB_RUN are one
-* net in the regulator; they are separate ports only so that the loop bench can break them.
-.subckt huldo_analog VIN VSS VOUT VREF IBIAS CLK EN READY FB_TAP FB_RUN
+* Analog part with the kit cells at every crossing to the logic. FB_TAP and FB_RUN are one net in the
+* regulator, and so are VOUT and SENSE (the reducers' input); they are separate ports only so that benches can break the loops.
+.subckt huldo_analog VIN VSS VOUT VREF IBIAS CLK EN READY FB_TAP FB_RUN SENSE
 + CLK_D EN_D CMP_D HOLD_D SHORT_D CMPEN_D BOOST_D READY_D T0_D T1_D T2_D T3_D T4_D
 
 * bias and core
 Xbias VIN VSS IBIAS NB PB bias
-Xcore VIN VSS VREF FB OUT DIODE VOUT NB PB BOOST_EN T0 T1 T2 T3 T4 huldo_core
+Xcore VIN VSS VREF FB OUT DIODE SENSE NB PB BOOST_EN T0 T1 T2 T3 T4 huldo_core
 
 * feedback path
 Xdivider VOUT FB_TAP VSS divider
@@ -45,7 +45,7 @@ Xtrim4 T4_D VSS VSS VIN VIN T4 sky130_fd_sc_hd__buf_1
 
 * The regulator with its calibration logic
 .subckt huldo VIN VSS VOUT VREF IBIAS CLK EN READY
-Xanalog VIN VSS VOUT VREF IBIAS CLK EN READY FB_TAP FB_TAP
+Xanalog VIN VSS VOUT VREF IBIAS CLK EN READY FB_TAP FB_TAP VOUT
 + CLK_D EN_D CMP_D HOLD_D SHORT_D CMPEN_D BOOST_D READY_D T0_D T1_D T2_D T3_D T4_D huldo_analog
 Xlogic VIN VSS CLK_D EN_D CMP_D HOLD_D SHORT_D CMPEN_D BOOST_D READY_D T0_D T1_D T2_D T3_D T4_D huldo_logic
 .ends huldo

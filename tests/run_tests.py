@@ -37,6 +37,8 @@ EXPECTED = {
     "noise_known": {"noise_uvrms": (0.910, 0.005)},
     "noise_not_regulating": {"noise_uvrms": (None, 0)},
     "leakage_known": {"leak_share_pct": (25.0, 0.01)},
+    "slope_bandpass": {"peak_db": (19.86, 0.05), "slope_pm_deg": (95.83, 0.1)},
+    "slope_below_unity": {"peak_db": (-6.16, 0.05), "slope_pm_deg": (None, 0)},
     "leakage_reversed_divider": {"leak_share_pct": (None, 0)},
     "comparator_known": {"input_v": (0.5, 0.0001), "errors": (0, 0), "decision_ns": (60.8, 0.05), "kick_mv": (9, 0.01), "idle_na": (290, 0.5)},
     "comparator_slow_fall": {"errors": (0, 0), "decision_ns": (60.8, 0.05), "kick_mv": (7, 0.01), "idle_na": (150, 0.5)},
@@ -60,7 +62,7 @@ EXPECTED = {
     "cosim_wrong_code": {"code": (13, 0), "errors": (4, 0), "t_ready_us": (14.75, 0.002), "pulses": (4, 0.01), "reset_errors": (3, 0)},
 }
 # cases whose input is missing or garbled, so that ngspice must report an error
-MUST_FAIL = ["startup_missing_ready", "load_step_missing_out", "loop_missing_vout", "leakage_missing_divider",
+MUST_FAIL = ["startup_missing_ready", "load_step_missing_out", "loop_missing_vout", "leakage_missing_divider", "slope_missing_gain",
              "comparator_missing_strobe", "comparator_stuck", "fbswitch_missing_plot", "fbswitch_missing_current",
              "cosim_missing_strobe", "cosim_never_ready"]
 
