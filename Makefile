@@ -46,14 +46,22 @@ clean:
 	rm -rf build
 
 # Runs asked for by the design review, outside CI; their results are recorded in doc/design_review.rst
-.PHONY: review-runs review-mismatch
+# and doc/design_notes.rst. Each signoff sim call empties and refills its own build/signoff folder.
+CORNERS := tt,ss_cold,ff_hot
+CROSSINGS := ss_cold,ss_cold_passives_low,ss_hot_1v6,ff_hot_1v6,ff_hot_passives_high
+BLOCK_BENCHES := comparator fbswitch leakage reducer cosim
+REGULATOR_BENCHES := untrimmed load_step loop psrr noise startup
+
+.PHONY: review-runs review-crossings review-margins review-mismatch
 review-runs: all
-	signoff sim signoff/huldo.toml reducer --corner ff_hot
-	signoff sim signoff/huldo.toml fbswitch --corner ss_cold
-	signoff sim signoff/huldo.toml comparator --corner ss_cold
-	signoff sim signoff/huldo.toml startup_gap --corner tt
-	signoff sim signoff/huldo.toml startup_late --corner tt
+	signoff sim signoff/huldo.toml reducer comparator fbswitch --corner $(CORNERS) -j 3
+	signoff sim signoff/huldo.toml startup_gap startup_late --corner tt -j 2
+
+review-crossings: all
+	signoff sim review/crossings.toml $(BLOCK_BENCHES) $(REGULATOR_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6
+
+review-margins: all
+	signoff sim review/margins.toml slope_margin --corner $(CORNERS) --at iload=0,0.001,0.01 -j 6
 
 review-mismatch: all
-	signoff sim signoff/huldo.toml untrimmed --corner tt --samples 200
-	signoff sim signoff/huldo.toml startup --corner tt --samples 200
+	signoff sim signoff/huldo.toml untrimmed startup --corner tt --samples 200 -j 6

@@ -91,10 +91,11 @@ range. The tgate is now two gates in series with the middle node clamped low whi
 Pass device leakage at ff, 85 C
 -------------------------------
 
-With its gate held at VIN the 2400 um pass device still leaks 114 uA at ff, 85 C, 2.0 V and
-VOUT = 0 (46 uA at 1.6 V), more than the divider draws. The start-up bench at that corner still
-regulates at no load, since the leak is smaller at the working drain voltage. A longer channel
-would cut the leak at the cost of gate capacitance; it is listed as open.
+With its gate held at VIN the 2400 um pass device leaks 114 uA at ff, 85 C, 2.0 V and VOUT = 0,
+more than the divider draws, which we first listed as open. The leak is mostly drain-induced, so
+what matters is the leak at the working VOUT. The leakage bench holds VOUT at 1.2 V and gives
+6.6 uA at ff_hot, 7.6 % of the 86.6 uA the divider draws there, and the row pass_leakage holds it
+under half the divider current at every corner. The gate keeps its range at no load.
 
 Logic starting unknown in d_cosim
 ---------------------------------
@@ -202,3 +203,114 @@ The overshoot reducer stays weak. Raising its threshold with the load blocked it
 for the whole overshoot, whose slope stays near 0.5 V/us, and lowering the
 threshold or raising its gain made the 10 mA loop ring. Undershoot and overshoot
 remain far above 60 mV.
+
+Load-step attempts and why 60 mV is out of reach
+------------------------------------------------
+
+The first cut boosted the main pair's common tail, which pulls OUT the wrong way before the
+mirror follows and raises the 10 mA crossover past the mirror pole, so its reducers had to be
+cut to 0.08 pF and did almost nothing (241 mV of undershoot at tt). This cut gives each reducer
+its own path to OUT. We made three recorded attempts, each run at all three corners with
+``signoff sim signoff/huldo.toml load_step --corner C`` on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Undershoot (tt / ss_cold / ff_hot)
+     - Overshoot
+     - What happened
+   * - First cut, for reference
+     - 241 / 202 / 264 mV
+     - 170 / 144 / 197 mV
+     - stable, 4 extrema beyond 6 mV after the falling edge
+   * - 1a. Linear split devices: followers with rest current in every stage, about 50 pF
+     - 315 / 347 / 285 mV
+     - 339 / 332 / 260 mV
+     - oscillates after every edge
+   * - 1b. As 1a, rest over-subtracted so the output rests off, about 45 pF
+     - 202 / 167 / 164 mV
+     - 279 / 376 / 238 mV
+     - oscillates at 10 mA, about 300 mV peak to peak
+   * - 1c. As 1b with floors on the mirror nodes and a 1:1 output, about 5 pF
+     - 222 / 202 / 232 mV
+     - 145 / 114 / 181 mV
+     - 15 to 21 extrema after the rising edge; one mismatch sample of 20 never settles
+   * - 2a. Expansive split devices, no load sense
+     - 1036 mV at tt (331 mV with the copy cascode)
+     - 1036 mV at tt (474 mV)
+     - oscillates at 25 to 30 MHz; other corners not run
+   * - 2b. As 2a, load-sense replica and keep-alive clamps
+     - 140 / 127 / 156 mV
+     - 165 / 142 / 191 mV
+     - settles within 0.95 us, all 20 mismatch samples settle
+   * - 2c. As 2b, undershoot gain divided by the load current
+     - 119 / 106 / 140 mV
+     - 166 / 143 / 191 mV
+     - 7 extrema: the undershoot boost comes in three bursts
+   * - 2c with the undershoot output halved (this cut)
+     - 138 / 108 / 149 mV
+     - 166 / 143 / 191 mV
+     - no bursts at tt, 4 to 7 extrema, settles within 0.95 us
+
+The limit is set by the slope loop, the loop that the reducers close around the pass device.
+At 10 mA a current into OUT moves VOUT by about 7 kOhm (the nulling resistor in series with the
+Miller capacitor, with the pass device as a follower) out to about 20 MHz, so a linear slope
+drive of 40 to 60 pF has 30 to 40 dB of loop gain up to tens of MHz. Copies of the load-step deck
+with an ideal slope current into OUT (analyses, not designs) showed that such a drive gives
+35 to 45 mV at every corner when its lag is first order, even 30 ns of it, but that any second
+pole of 1 ns or more makes it oscillate at 10 mA. A current input on a 1 to 2 pF coupling
+capacitor needs a flipped voltage follower to be fast, and that follower is itself a lightly
+damped second-order loop near 10 to 50 MHz, with its speed set by its rest current. Any rest
+current has to be removed before OUT, because its error is an offset that calibration never
+sees (the reducers are off while it runs); in attempt 1a the two sides were 5 uA apart at rest
+and VOUT moved 38 mV. A few microamps of rest current in each node is the most the quiescent
+budget allows. Dividing the gain by the load current makes a two-pole sensing path stable, but
+in the ideal copies it already costs 74 to 104 mV of undershoot. An expansive transfer, small at
+rest and large once the slope passes a threshold, keeps the small-signal slope loop below unity
+but tends to fire in bursts, and any threshold above about 0.1 V/us per pF of coupling doubles
+the spikes (ideal copies: 55/69 mV at 0.2 V/us against 35/37 mV with none). So within this
+architecture and a quiescent current near 110 uA the undershoot and overshoot rows stay open,
+with 149 and 191 mV (ff_hot) as the best figures of a circuit that also settles.
+
+How the reducers raise the amplifier's tail current
+---------------------------------------------------
+
+Each reducer is an RC differentiator in current mode. About 2 pF of cap_mim_m3_1 couples VOUT
+into the input of a flipped voltage follower, whose device carries its 2.8 uA of rest current
+plus the displacement current, C dVOUT/dt. A cascoded copy of that device gives the same current
+on a second branch, a fixed current 12 % above the rest current is subtracted, and what is left
+feeds an lvt diode, held near 30 nA at rest by a keep-alive follower so that it never starts from
+cut-off. The diode drives a wider standard-threshold output, whose gain grows about fifteen times
+as the diode leaves weak inversion.
+
+In the undershoot reducer that output is the tail of an extra REF-side nfet_01v8_lvt whose drain
+is OUT. While VOUT falls this split input device's tail current rises from nothing to about 55 uA
+within 20 ns (reducer bench, tt), and it pulls the pass gate down directly, without changing the
+main pair's tail or gain. A replica of the pass device at 1/1000 steers part of that tail into a
+second device on a dump node as the load grows, so the boost fades at full load, where the slope
+loop is strongest. The overshoot reducer is built the same way in the other polarity and pushes
+OUT up through a PMOS mirror of its own; its threshold rises with the load through a replica at
+1/2000, and on the reducer bench it gives under 0.2 uA, so it is present but ineffective.
+
+Extrema after a load edge
+-------------------------
+
+The extrema row counts every turn of VOUT beyond 6 mV of the level that follows, with 1 mV of
+hysteresis. The first cut gave 4 at typical before any reducer change: after the load is released
+VOUT rises 10.7 mV within 20 ns, dips to 6.8 mV as the Miller capacitor kicks the gate, and only
+then overshoots by 167 mV and undershoots by 36 mV. The present cut gives 4 at tt and ff_hot and
+7 at ss_cold, and up to 9 over 20 mismatch samples. Both the extrema rows stay open with the
+spike rows, since the fast wiggles come from the same gate dynamics.
+
+Slope-loop margin
+-----------------
+
+``make review-margins`` breaks the slope loop at the reducers' coupling capacitors (the assembly's
+SENSE port) with the main loop closed. On 2026-12-24 its gain stayed below unity at every corner
+and load: peak -38.9, -16.1 and -17.6 dB at 0, 1 and 10 mA at tt, -35.4, -11.5 and -18.9 dB at
+ss_cold, and -35.1, -16.4 and -16.6 dB at ff_hot. It therefore cannot oscillate in small signal,
+and the bursts above are a large-signal effect. The margin of the main loop with the reducers held
+at their peak was not run: holding a reducer at 55 uA needs an equal current into OUT to keep the
+operating point, and the assembly has no meter on the split devices to set it. Since the split
+devices are cascodes on current-source tails, a boost does not change the main pair's gm.
