@@ -22,39 +22,41 @@ and ``make review-mismatch``), outside CI.
      - A voltage-mode RC differentiator can raise the boost device's current only by
        exp(dV/nUt), a few times for tens of mV.
      - serious
-     - Current-mode reducers: a MIM coupling capacitor into a low-impedance input (a biased
-       flipped voltage follower), mirrored into TAIL, with the rest current taken by a slow
-       servo diode.
-     - ``reducer`` at ff_hot: 0 uA at 5 ns, -7 uA at 10 ns, 454 uA at 20 ns into the ramp
-       (overshoot side 0, -4 and 521 uA). Open: the coupling had to shrink to 0.08 pF to keep
-       the loop stable (design notes, spike reducers).
+     - Current-mode reducers: a 2 pF MIM coupling capacitor into a biased flipped voltage
+       follower, a fixed rest subtraction and an expansive mirror into the tail of a split input
+       device with its own path to OUT (finding 12).
+     - ``reducer`` at ff_hot: undershoot side 0.02 uA at 5 ns, 0.02 uA at 10 ns, 55.3 uA at
+       20 ns into the ramp, 67.8 uA at its peak; overshoot side at most 0.2 uA. Open, listed
+       (reducer_boost_5ns).
    * - 2
      - The undershoot budget is spent before the boost acts: 60 mV are gone 19 ns into an
        uncorrected ramp.
      - serious
      - Slope trigger, Miller capacitor cut to about 7.4 pF; the target of 300 uA within 5 ns
        is not reached.
-     - ``load_step`` in ``signoff run``: undershoot 202 to 264 mV, overshoot 144 to 197 mV
-       against 60 mV. Open, listed.
+     - ``load_step`` in ``signoff run``: undershoot 108 to 149 mV, overshoot 143 to 191 mV
+       against 60 mV, after three recorded attempts. Open, listed.
    * - 3
      - PSRR at 100 kHz about 6.5 dB short with a 0.9 MHz crossover.
      - serious
      - Pair 80/4 in weak inversion, tail 15 uA, Miller capacitor 7.4 pF with a 10.7 kOhm
        nulling resistor; divider at 77 uA.
-     - ``psrr`` in ``signoff run``: 26.1 dB worst (ff_hot, 1.6 V), all nine points met;
-       ``loop``: no-load margin 58.7 degrees worst (ff_hot); ``iq`` 107 uA at tt.
+     - ``psrr`` in ``signoff run``: 26.0 dB worst (ff_hot, 1.6 V), all nine points met;
+       ``loop``: no-load margin 59.7 degrees worst (ff_hot); ``iq`` 108.6 uA at tt. At the
+       crossings PSRR falls to 24.2 dB (listed, see the crossings table).
    * - 4
      - Trim range near 2 sigma of the offset.
      - serious
      - Pair 80/4 and load 160/2 (smaller offset), 31 units of about 48 nA from PB, which the
        bias takes from the tail's reference.
-     - ``untrimmed`` mismatch in ``signoff run``: 3.2 to 5.4 mV at code 16; 200-sample run in
+     - ``untrimmed`` mismatch in ``signoff run``: 3.0 to 5.4 mV at code 16; 200-sample run in
        the mismatch record below.
    * - 5
      - Divider ratio mismatch over budget with narrow units.
      - serious
      - Four res_high_po_5p73 units of 5.73 x 68 um (390 um2) with dummies.
-     - ``output_error_mismatch`` in ``signoff run``: 4.2 mV worst of 20 samples.
+     - ``output_error_mismatch`` in ``signoff run``: 4.7 mV worst of 20 samples at tt. At
+       ff_hot, outside any row, 20 samples give up to 7.1 mV (listed).
    * - 6
      - FB switches nearly off at ss, -40 C, 1.6 V.
      - serious
@@ -64,10 +66,10 @@ and ``make review-mismatch``), outside CI.
      - Reducers boosting the output ramp after HOLD drops, and a recalibration after a short
        EN gap.
      - serious
-     - BOOST_EN holds both reducers off until READY; a series switch in each reducer isolates
-       TAIL.
-     - ``startup_gap`` at tt (EN low for 0.5 us at 22 us): code 15 and 3.19 mV, as from a
-       clean start. ``settle`` row: 0.94 us worst.
+     - BOOST_EN holds both reducers off until READY; a switch in each reducer's output
+       isolates OUT.
+     - ``startup_gap`` at tt (EN low for 0.5 us at 22 us): code 15 and 3.27 mV, as from a
+       clean start (``make review-runs``). ``settle`` row: 0.95 us worst.
    * - 8
      - One clock cycle per trial does not let OUT settle.
      - moderate
@@ -95,16 +97,18 @@ and ``make review-mismatch``), outside CI.
      - serious
      - Biased input stage (flipped voltage follower at about 3 uA), rest current cancelled
        before TAIL by a servo, the reducers' 8.9 uA added to the quiescent current.
-     - ``reducer`` at ff_hot: 0.58 uA into TAIL at rest, no boost at 5 ns, 454 uA at 20 ns.
-       Still open, listed (reducer_boost_5ns).
+     - ``reducer`` at ff_hot: 0.02 uA into OUT at rest, no boost at 5 ns, 55.3 uA at 20 ns;
+       the reducers draw 10.2 and 6.7 uA of supply at rest. Still open, listed
+       (reducer_boost_5ns).
    * - R2
      - No row fails a load step that keeps ringing in the boosted state.
      - serious
      - A project row ``settle``: time after each load edge until VOUT stays within 6 mV of the
        level that follows, at most 2 us at every corner; a ring that lasts the window gives
        the window's length.
-     - ``settle`` in ``signoff run``: 0.81 to 0.94 us. With the first reducers the
-       typical corner rang for the whole 6 us window, which the row fails.
+     - ``settle`` in ``signoff run``: 0.81 to 0.95 us, and 0.66 to 0.96 us over 20 samples.
+       With the first reducers the typical corner rang for the whole 6 us window, which the row
+       fails.
    * - R3
      - A power-up with EN already high gets no reset and no calibration.
      - serious
@@ -112,6 +116,123 @@ and ``make review-mismatch``), outside CI.
        rising edge then resets and calibrates. No power-on reset is built.
      - The benches start with EN low. The logic's d_cosim wrapper applies one reset at time
        zero only so that Icarus's unknown start state is defined; it is not a power-on reset.
+
+   * - 12
+     - Boosting the common tail destabilises the loop: with 50 uA more in the tail the 10 mA
+       margin is 4 degrees, and half of a tail pulse pulls OUT the wrong way before the mirror
+       follows, so the first reducers had to be cut to nothing.
+     - serious
+     - Split input devices: the undershoot boost is the tail of an extra REF-side device with
+       its drain on OUT; the overshoot boost reaches OUT through a PMOS mirror of its own. The
+       main pair's tail and gain are untouched. Three recorded attempts (design notes,
+       load-step attempts): a linear slope path oscillates at 10 mA, an expansive one fires in
+       bursts.
+     - ``load_step`` in ``signoff run``: 108 to 149 mV of undershoot and 143 to 191 mV of
+       overshoot, open and listed with the analysis. ``make review-margins``: the slope loop,
+       broken at the coupling capacitors, stays 11.5 dB or more below unity at 0, 1 and 10 mA
+       at every corner. The main loop with the reducers held at peak is not recorded (listed).
+   * - 13
+     - Nothing proves the boosted loop stable: a regulator stuck near VIN or ringing through the
+       window could still print a small spike.
+     - serious
+     - Every operating-point bench (load_step, loop, psrr, noise) prints no figure unless VOUT is
+       within 12 mV of 1.2 V before its stimulus. Project rows count VOUT extrema beyond 6 mV
+       after each edge (at most 2) and the steady ripple (at most 2 mV), at every corner and
+       over 20 samples.
+     - Known-answer cases in ``tests/run_tests.py`` (load_step_stuck_high, load_step_low_at_full,
+       loop_not_regulating, psrr_not_regulating, noise_not_regulating). ``signoff run``: ripple
+       0 to 0.001 mV (met); extrema 4 to 7 at the corners and 3 to 9 over 20 samples against 2
+       (open, listed).
+   * - 14
+     - A recorded reducer figure was stale and ``make review-runs`` failed in a fresh clone.
+     - moderate
+     - ``make`` builds every cell's netlist, the reducer bench was rewritten for the new ports
+       with its own measurement block and tests, and every figure here names its run.
+     - ``make review-runs`` in a fresh clone on 2026-12-24 (results in rows 1, 7, 9 and R1).
+   * - 15
+     - Thin margins at the worst corner: output error 4.94 of 6 mV, PSRR 26.1 of 25 dB, phase
+       margin 58.7 of 50 degrees.
+     - moderate
+     - Watched through the reducer change; the main pair, mirror and compensation are
+       unchanged. The margins of every row are in the README.
+     - ``signoff run``: output error 5.11 mV at ff_hot (0.89 mV of margin), PSRR 26.0 dB
+       (1.0 dB), phase margin 59.7 degrees (9.7 degrees). At ff_hot 20 mismatch samples reach
+       7.1 mV, outside any row (listed).
+   * - 16
+     - The comparator's margin at the coldest corner rested on an unrun figure.
+     - moderate
+     - The comparator bench takes its input level from a replica of the amplifier at balance,
+       so it tracks process, supply and temperature; project rows hold the decision within the
+       250 ns strobe with no wrong decision.
+     - ``comparator`` in ``signoff run``: 186.5 ns at ss_cold at 0.454 V (the start-up run's
+       DIODE sits at 0.4545 V), 0.58 ns at tt, 0.36 ns at ff_hot. Note that 10 mV lower the
+       decision takes 249 ns (scratch copy), so the margin in level is thin.
+
+Crossings
+---------
+
+``make review-crossings`` on 2026-12-24 ran every block and regulator bench at the crossings of
+the specification's ranges, with the nominal mismatch draw (review/crossings.toml adds the
+corners to the sign-off configuration). ss_cold itself is ss, -40 C and 1.6 V. Every block works
+at every crossing: the comparator decides correctly (186.5 ns at worst), the logic in d_cosim
+gives its code at 17.75 us, calibration gives code 15 and READY at 17.5 us, and the reducers give
+46 to 54 uA 20 ns into the ramp. Two rows are missed outside the locked corners, and both are
+listed: PSRR at ss, 85 C and at ff, 85 C with high passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output error, trimmed / untrimmed
+     - iq
+     - Undershoot / overshoot
+     - Extrema
+     - PSRR worst
+     - Margin 0 / 10 mA
+     - Noise
+   * - ss, -40 C, 1.6 V, passives high (ss_cold)
+     - 2.87 / 3.69 mV
+     - 100.4 uA
+     - 108 / 143 mV
+     - 7
+     - 27.0 dB
+     - 62.4 / 109.0 deg
+     - 8.6 uVrms
+   * - ss, -40 C, 1.6 V, passives low
+     - 2.73 / 3.55 mV
+     - 123.7 uA
+     - 103 / 133 mV
+     - 4
+     - 28.8 dB
+     - 57.4 / 111.2 deg
+     - 8.4 uVrms
+   * - ss, 85 C, 1.6 V, passives high
+     - 3.44 / 4.42 mV
+     - 97.5 uA
+     - 168 / 206 mV
+     - 6
+     - 24.95 dB (missed)
+     - 62.1 / 122.9 deg
+     - 11.6 uVrms
+   * - ff, 85 C, 1.6 V, passives low
+     - 4.56 / 5.33 mV
+     - 119.3 uA
+     - 157 / 195 mV
+     - 2
+     - 26.0 dB
+     - 58.1 / 111.6 deg
+     - 11.3 uVrms
+   * - ff, 85 C, 2.0 V, passives high
+     - 5.49 / 6.27 mV
+     - 98.2 uA
+     - 151 / 200 mV
+     - 5
+     - 24.2 dB (missed)
+     - 65.2 / 125.6 deg
+     - 11.4 uVrms
+
+The quiescent current row holds at typical only, as the specification gives it; with low
+passives the divider draws more, which is why iq reaches 123.7 uA at ss, -40 C.
 
 Mismatch record
 ---------------
