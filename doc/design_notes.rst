@@ -300,7 +300,7 @@ The extrema row counts every turn of VOUT beyond 6 mV of the level that follows,
 hysteresis. The first cut gave 4 at typical before any reducer change: after the load is released
 VOUT rises 10.7 mV within 20 ns, dips to 6.8 mV as the Miller capacitor kicks the gate, and only
 then overshoots by 167 mV and undershoots by 36 mV. The present cut gives 4 at tt and ff_hot and
-7 at ss_cold, and up to 9 over 20 mismatch samples. Both the extrema rows stay open with the
+7 at ss_cold, and 4 to 5 over 20 mismatch samples at tt. Both the extrema rows stay open with the
 spike rows, since the fast wiggles come from the same gate dynamics.
 
 Slope-loop margin

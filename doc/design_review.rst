@@ -42,7 +42,7 @@ and ``make review-mismatch``), outside CI.
      - Pair 80/4 in weak inversion, tail 15 uA, Miller capacitor 7.4 pF with a 10.7 kOhm
        nulling resistor; divider at 77 uA.
      - ``psrr`` in ``signoff run``: 26.0 dB worst (ff_hot, 1.6 V), all nine points met;
-       ``loop``: no-load margin 59.7 degrees worst (ff_hot); ``iq`` 108.6 uA at tt. At the
+       ``loop``: no-load margin 59.0 degrees worst (ff_hot); ``iq`` 108.6 uA at tt. At the
        crossings PSRR falls to 24.2 dB (listed, see the crossings table).
    * - 4
      - Trim range near 2 sigma of the offset.
@@ -141,7 +141,7 @@ and ``make review-mismatch``), outside CI.
        over 20 samples.
      - Known-answer cases in ``tests/run_tests.py`` (load_step_stuck_high, load_step_low_at_full,
        loop_not_regulating, psrr_not_regulating, noise_not_regulating). ``signoff run``: ripple
-       0 to 0.001 mV (met); extrema 4 to 7 at the corners and 3 to 9 over 20 samples against 2
+       0 to 0.001 mV (met); extrema 4 to 7 at the corners and 4 to 5 over 20 samples at tt against 2
        (open, listed).
    * - 14
      - A recorded reducer figure was stale and ``make review-runs`` failed in a fresh clone.
@@ -156,7 +156,7 @@ and ``make review-mismatch``), outside CI.
      - Watched through the reducer change; the main pair, mirror and compensation are
        unchanged. The margins of every row are in the README.
      - ``signoff run``: output error 5.11 mV at ff_hot (0.89 mV of margin), PSRR 26.0 dB
-       (1.0 dB), phase margin 59.7 degrees (9.7 degrees). At ff_hot 20 mismatch samples reach
+       (1.0 dB), phase margin 59.0 degrees (9.0 degrees). At ff_hot 20 mismatch samples reach
        7.1 mV, outside any row (listed).
    * - 16
      - The comparator's margin at the coldest corner rested on an unrun figure.
@@ -237,21 +237,24 @@ passives the divider draws more, which is why iq reaches 123.7 uA at ss, -40 C.
 Mismatch record
 ---------------
 
-``make review-mismatch`` on 2026-12-24 ran 200 mismatch samples at tt of the untrimmed and
-start-up benches (the sign-off run uses 20):
+``make review-mismatch`` runs 200 mismatch samples at tt of the untrimmed and start-up benches (the
+sign-off run uses 20). For the present cut only the untrimmed half was rerun, with
+``signoff sim signoff/huldo.toml untrimmed --corner tt --samples 200`` on 2026-12-24. The start-up
+half takes about an hour and was last run on the first cut, whose amplifier, trim DAC and
+calibration are unchanged but whose reducers were the old ones; those rows are marked.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - 200 samples at tt
-   * - Output error before trim, code 16
-     - 1.84 to 5.97 mV, sigma 0.80 mV
-   * - Trim code after calibration
+   * - Output error before trim, code 16 (present cut)
+     - 1.50 to 6.33 mV, sigma 0.88 mV
+   * - Trim code after calibration (first cut)
      - 13 to 19 (13: 4, 14: 34, 15: 81, 16: 65, 17: 14, 18: 1, 19: 1); no sample at 0 or 31
-   * - Output error after trim, 0 and 10 mA
+   * - Output error after trim, 0 and 10 mA (first cut)
      - 1.87 to 4.45 mV, none above 6 mV
-   * - Enable to READY and output within 1 %
+   * - Enable to READY and output within 1 % (first cut)
      - 17.5 to 18.0 us
 
 Most of the trimmed error is not offset but the amplifier's finite gain: calibration nulls the

@@ -4,7 +4,10 @@ HULDO is a capacitor-free 1.2 V low-dropout regulator for the analog rail of an 
 readout chip, on the SKY130 kit. It runs from 1.6 to 2.0 V, supplies 0 to 10 mA into a 100 pF
 rail from -40 to 85 C, and is designed for low output noise. At every power-up it trims its own
 error-amplifier offset with a 5-bit successive-approximation search, and two RC-differentiator
-spike reducers raise the amplifier's tail current while the output steps (dynamic biasing).
+spike reducers raise a tail current of the amplifier while the output steps (dynamic biasing).
+The undershoot reducer's current is the tail of an extra REF-side input device whose drain pulls
+the pass gate down, and the overshoot reducer pushes the gate up through a mirror of its own, so
+the main pair's tail and gain stay put.
 
 ```
                       VIN
@@ -28,36 +31,55 @@ spike reducers raise the amplifier's tail current while the output steps (dynami
 ## Results
 
 Figures from `signoff run signoff/huldo.toml` as `bash .ci/run` made it on 2026-12-24 in a
-fresh clone of commit 45d6222 with an empty HOME (8 cores, 1 min 57 s for the whole CI
-run); CI repeats the same run. Every
-figure is from the schematic netlists of the leaf cells with the logic in d_cosim. No figure is
-from an extracted layout or from the model yet, since neither exists.
+fresh clone of commit 66070f1 with an empty HOME (8 cores, 2 min 1 s for the whole CI run); CI
+repeats the same run, and later commits change only documents. Every figure is from the
+schematic netlists of the leaf cells with the logic in d_cosim. No figure is from an extracted
+layout or from the model yet, since neither exists. Margin is the distance from the worst figure
+to the limit.
 
-| Row | Limit | Worst | Where | From | Status |
+| Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
-| Output error after start-up, typical | at most 12 mV | 3.19 mV | tt | schematic | met |
-| Output error after start-up, every corner | at most 12 mV | 4.94 mV | ff_hot | schematic | met |
-| Output error after trim, 0 to 10 mA | at most 6 mV | 4.94 mV | ff_hot | schematic | met |
-| Output error after trim, 20 mismatch samples | at most 6 mV | 4.22 mV | tt sample 12 | schematic | met |
-| Output error before trim (code 16) | printed | 3.67 to 5.73 mV | tt, ss_cold, ff_hot | schematic | measured |
-| Output error before trim, 20 mismatch samples | printed | 3.15 to 5.42 mV | tt | schematic | measured |
-| Enable to calibration done and output within 1 % | at most 30 us | 17.5 us | every corner | schematic | met |
-| No-load quiescent current | at most 120 uA | 107 uA | tt | schematic | met |
-| Undershoot, 0 to 10 mA in 0.3 us | at most 60 mV | 264 mV | ff_hot | schematic | missed, pending |
-| Overshoot, 10 to 0 mA in 0.3 us | at most 60 mV | 197 mV | ff_hot | schematic | missed, pending |
-| Undershoot, stretch | at most 40 mV | 264 mV | ff_hot | schematic | missed (stretch) |
-| Output noise, 100 Hz to 100 kHz, 10 mA | at most 60 uVrms | 11.3 uVrms | ff_hot | schematic | met |
-| Output noise, stretch | at most 30 uVrms | 11.3 uVrms | ff_hot | schematic | met (stretch) |
-| PSRR at 100 kHz, 10 mA, 1.6 to 2.0 V | at least 25 dB | 26.1 dB | ff_hot, 1.6 V | schematic | met |
-| Phase margin, 0 and 10 mA | at least 50 deg | 58.7 deg | ff_hot, no load | schematic | met |
-| Settling after each load edge into 6 mV (project row) | at most 2 us | 0.94 us | ff_hot | schematic | met |
-| Model undershoot against the transistors | at most 20 % | none | | model | not built, pending |
+| Output error after start-up, typical | at most 12 mV | 3.27 mV | tt | 8.73 mV | met |
+| Output error after start-up, every corner | at most 12 mV | 5.11 mV | ff_hot | 6.89 mV | met |
+| Output error after trim, 0 to 10 mA | at most 6 mV | 5.11 mV | ff_hot | 0.89 mV | met |
+| Output error after trim, 20 mismatch samples | at most 6 mV | 4.70 mV | tt sample 5 | 1.30 mV | met |
+| Output error before trim (code 16) | printed | 3.69 to 5.90 mV | every corner | | measured |
+| Output error before trim, 20 mismatch samples | printed | 3.02 to 5.42 mV | tt | | measured |
+| Enable to calibration done and output within 1 % | at most 30 us | 17.5 us | every corner | 12.5 us | met |
+| No-load quiescent current | at most 120 uA | 108.6 uA | tt | 11.4 uA | met |
+| Undershoot, 0 to 10 mA in 0.3 us | at most 60 mV | 148.6 mV | ff_hot | -88.6 mV | missed, pending |
+| Overshoot, 10 to 0 mA in 0.3 us | at most 60 mV | 191.3 mV | ff_hot | -131.3 mV | missed, pending |
+| Undershoot, stretch | at most 40 mV | 148.6 mV | ff_hot | | missed (stretch) |
+| Output noise, 100 Hz to 100 kHz, 10 mA | at most 60 uVrms | 11.3 uVrms | ff_hot | 48.7 uVrms | met |
+| Output noise, stretch | at most 30 uVrms | 11.3 uVrms | ff_hot | 18.7 uVrms | met (stretch) |
+| PSRR at 100 kHz, 10 mA, 1.6 to 2.0 V | at least 25 dB | 26.0 dB | ff_hot, 1.6 V | 1.0 dB | met |
+| Phase margin, 0 and 10 mA | at least 50 deg | 59.0 deg | ff_hot, no load | 9.0 deg | met |
+| Model undershoot against the transistors | at most 20 % | none | | | not built, pending |
 | Logic bench failures, unknown outputs after reset | 0 | none | | | not built, pending |
 | Logic flow violations and slack | 0, at least 0 ns | none | | | not built, pending |
 
-The planted fault (the isolation gate's two controls swapped in the assembly) fails the
-typical output-error row, as the sign-off's fault check requires. The start-up at typical is
-plotted in doc/startup_tt.png.
+The project's own rows:
+
+| Row | Limit | Worst | Where | Margin | Status |
+|---|---|---|---|---|---|
+| Settling after each load edge into 6 mV | at most 2 us | 0.95 us | ff_hot | 1.05 us | met |
+| Settling, 20 mismatch samples | at most 2 us | 0.92 us | tt sample 13 | 1.08 us | met |
+| VOUT extrema beyond 6 mV after each edge | at most 2 | 7 | ss_cold | -5 | missed, pending |
+| Extrema, 20 mismatch samples | at most 2 | 5 | tt sample 7 | -3 | missed, pending |
+| Steady ripple at 10 mA and no load | at most 2 mV | 0 mV | every corner | 2 mV | met |
+| Steady ripple, 20 mismatch samples | at most 2 mV | 0 mV | tt | 2 mV | met |
+| Undershoot and overshoot, 20 mismatch samples | printed | 132 to 145 mV and 162 to 170 mV | tt | | measured |
+| Pass leak at VOUT 1.2 V, share of the divider current | at most 50 % | 7.6 % | ff_hot | 42.4 % | met |
+| Comparator decision on 1 mV at the calibration level | at most 250 ns | 186.5 ns | ss_cold | 63.5 ns | met |
+| Wrong comparator decisions | 0 | 0 | every corner | | met |
+
+Undershoot and overshoot stay open after three recorded design attempts. The analysis is in
+doc/design_notes.rst: a fast linear slope drive oscillates at 10 mA, and one with little rest
+current fires in bursts. The planted fault (the isolation gate's two controls swapped in the
+assembly) fails the typical output-error row, as the sign-off's fault check requires. The
+start-up at typical is plotted in doc/startup_tt.png. Runs outside CI (the crossings of the
+specification's ranges, the slope-loop margin and a 200-sample mismatch run) are recorded in
+doc/design_review.rst and doc/design_notes.rst.
 
 ## Ports
 
@@ -84,8 +106,9 @@ The main job is the start-up of the whole regulator at typical, with the logic i
 
 The plot needs matplotlib and numpy (`pip install matplotlib`). Other benches run the same way
 by name (untrimmed, load_step, noise, psrr, loop, and the block benches comparator, fbswitch,
-reducer and cosim); `make review-runs` and `make review-mismatch` repeat the design review's
-runs, which CI does not make.
+leakage, reducer and cosim). `make review-runs`, `make review-crossings`, `make review-margins`
+and `make review-mismatch` repeat the design review's runs, which CI does not make; the last
+takes about an hour on 8 cores.
 
 The tests are the ones CI runs:
 
@@ -105,6 +128,7 @@ signoff/pending lists each open item with its reason.
 | spice/ | the regulator assembled by hand (huldo.spice) and the logic's d_cosim hook-up |
 | rtl/ | calibration logic in SystemVerilog |
 | benches/ | ngspice benches and their measurement blocks |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| review/ | configurations and analysis benches for the runs outside CI (crossings, slope-loop margin) |
 | tests/ | known-answer tests of the measurement blocks and the planted faults |
 | doc/ | design review, design notes and plots |
