@@ -32,7 +32,7 @@ the main pair's tail and gain stay put.
 
 Figures from `signoff run signoff/huldo.toml` as `bash .ci/run` made it on 2026-12-24 in a
 fresh clone of commit 66070f1 with an empty HOME (8 cores, 2 min 1 s for the whole CI run); CI
-repeats the same run, and later commits change only documents. Every figure is from the
+repeats the same run, and later commits change only documents and the wording of one pending row. Every figure is from the
 schematic netlists of the leaf cells with the logic in d_cosim. No figure is from an extracted
 layout or from the model yet, since neither exists. Margin is the distance from the worst figure
 to the limit.
