@@ -211,7 +211,9 @@ The first cut boosted the main pair's common tail, which pulls OUT the wrong way
 mirror follows and raises the 10 mA crossover past the mirror pole, so its reducers had to be
 cut to 0.08 pF and did almost nothing (241 mV of undershoot at tt). This cut gives each reducer
 its own path to OUT. We made three recorded attempts, each run at all three corners with
-``signoff sim signoff/huldo.toml load_step --corner C`` on 2026-12-24.
+``signoff sim signoff/huldo.toml load_step --corner C`` on 2026-12-24. Attempt 2c is commit
+5d55244 in the history and the last row is the present cut; attempts 1a to 2b were run in working
+copies that were not kept, so their figures cannot be made again from this repository.
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +259,7 @@ The limit is set by the slope loop, the loop that the reducers close around the 
 At 10 mA a current into OUT moves VOUT by about 7 kOhm (the nulling resistor in series with the
 Miller capacitor, with the pass device as a follower) out to about 20 MHz, so a linear slope
 drive of 40 to 60 pF has 30 to 40 dB of loop gain up to tens of MHz. Copies of the load-step deck
-with an ideal slope current into OUT (analyses, not designs) showed that such a drive gives
+with an ideal slope current into OUT (analyses in scratch copies, not designs, and not committed) showed that such a drive gives
 35 to 45 mV at every corner when its lag is first order, even 30 ns of it, but that any second
 pole of 1 ns or more makes it oscillate at 10 mA. A current input on a 1 to 2 pF coupling
 capacitor needs a flipped voltage follower to be fast, and that follower is itself a lightly
@@ -314,3 +316,20 @@ and the bursts above are a large-signal effect. The margin of the main loop with
 at their peak was not run: holding a reducer at 55 uA needs an equal current into OUT to keep the
 operating point, and the assembly has no meter on the split devices to set it. Since the split
 devices are cascodes on current-source tails, a boost does not change the main pair's gm.
+
+Loop margin hidden below 1 kHz
+------------------------------
+
+With a linear slope drive in an ideal copy, the loop bench printed no phase margin at all: the
+dominant pole fell below the sweep's start at 1 kHz, so the phase there was already past 45
+degrees and the measure refused the loop as inverted. The sweep now starts at 1 Hz, which gives
+the same figures for the present loop (62.0 and 122.0 degrees at tt).
+
+Reducer bench on the old ports
+------------------------------
+
+Once the reducers took REF, FB and OUT in place of TAIL, the reducer bench still drove TAIL and
+stopped on an unknown subcircuit, and ``make review-runs`` failed with it. The bench was rewritten
+to read the current each reducer puts into OUT, with OUT held at the level a servoed finger of the
+pass device gives at the stand-in's current, since a fixed VIN - 0.6 V looks like full load to the
+load-sense replicas at ff_hot.
