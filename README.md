@@ -77,7 +77,7 @@ Undershoot and overshoot stay open after three recorded design attempts. The ana
 doc/design_notes.rst: a fast linear slope drive oscillates at 10 mA, and one with little rest
 current fires in bursts. The planted fault (the isolation gate's two controls swapped in the
 assembly) fails the typical output-error row, as the sign-off's fault check requires. The
-start-up at typical is plotted in doc/startup_tt.png. Runs outside CI (the crossings of the
+start-up at typical is plotted in doc/startup_tt.png, drawn from the first cut's run (commit 45d6222) and not redrawn for the present reducers. Runs outside CI (the crossings of the
 specification's ranges, the slope-loop margin and a 200-sample mismatch run) are recorded in
 doc/design_review.rst and doc/design_notes.rst.
 
