@@ -60,6 +60,9 @@ EXPECTED = {
                                "pass_leak_na": (40000, 1), "tgate_kick_mv": (45, 0.01)},
     "cosim_known": {"code": (22, 0), "errors": (0, 0), "t_ready_us": (17.75, 0.002), "pulses": (5, 0.01), "reset_errors": (0, 0)},
     "cosim_wrong_code": {"code": (13, 0), "errors": (4, 0), "t_ready_us": (14.75, 0.002), "pulses": (4, 0.01), "reset_errors": (3, 0)},
+    "core_gain_known": {"gain_db": (45.705, 0.02), "offset_mv": (2.980, 0.005)},
+    "core_gain_inverted": {"gain_db": (None, 0), "offset_mv": (None, 0)},
+    "core_gain_never_crosses": {"gain_db": (None, 0), "offset_mv": (None, 0)},
     "reducer_known": {"under_rest_ua": (0.02, 0.001), "over_rest_ua": (0.005, 0.001), "under_supply_ua": (10, 0.01),
                       "over_supply_ua": (6.5, 0.01), "under_5ns_ua": (5, 0.01), "under_10ns_ua": (30, 0.01),
                       "under_20ns_ua": (60, 0.01), "under_peak_ua": (80, 0.01), "under_after_ua": (1.01, 0.001),
@@ -80,7 +83,8 @@ EXPECTED = {
 # cases whose input is missing or garbled, so that ngspice must report an error
 MUST_FAIL = ["startup_missing_ready", "load_step_missing_out", "loop_missing_vout", "leakage_missing_divider", "slope_missing_gain",
              "comparator_missing_strobe", "comparator_stuck", "fbswitch_missing_plot", "fbswitch_missing_current",
-             "cosim_missing_strobe", "cosim_never_ready", "reducer_missing_vector", "reducer_short_run"]
+             "cosim_missing_strobe", "cosim_never_ready", "reducer_missing_vector", "reducer_short_run",
+             "core_gain_missing_load"]
 
 
 def figures(text):

@@ -1,0 +1,11 @@
+core gain measures: OUT = 1.0 + 0.7 tanh(300 (FB - 0.9)), crossing at OUT 1.2 V with REF at 0.898 V
+Vfb fb 0 0.9
+Bout out 0 V=1.0+0.7*tanh(300*(v(fb)-0.9))
+.control
+dc vfb 0.88 0.92 50u
+let out = v(out)
+let load_ma = exp((1.2 - out)/0.05)
+let reference = 0.898
+.endc
+.include ../../benches/measure_core_gain.inc
+.end

@@ -1,0 +1,10 @@
+core gain measures, no pass current: must fail
+Vfb fb 0 0.9
+Bout out 0 V=1.0+0.7*tanh(300*(v(fb)-0.9))
+.control
+dc vfb 0.88 0.92 50u
+let out = v(out)
+let reference = 0.898
+.endc
+.include ../../benches/measure_core_gain.inc
+.end
