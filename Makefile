@@ -9,8 +9,8 @@ CELLS := $(CORE_PARTS) $(LEAVES)
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists schematics check-schematics logic clean
-all: netlists logic
+.PHONY: all netlists schematics check-schematics logic layout layout-plot clean
+all: netlists logic layout
 
 # every cell, so that block benches can include a core part on its own
 netlists: $(CELLS:%=build/%.spice)
@@ -35,6 +35,20 @@ build/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build $(HOME)/.xschem
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# the drawn core: Magic runs the hand-written script, which writes build/layout/huldo_core.gds (and .mag)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/huldo_core.gds
+
+build/layout/huldo_core.gds: layout/huldo_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	$(MAGIC) layout/huldo_core.tcl > build/layout/magic.log 2>&1 </dev/null || { tail -20 build/layout/magic.log; exit 1; }
+	@! grep -q "^Error" build/layout/magic.log || { grep "^Error" build/layout/magic.log; rm -f $@; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "no $@"; exit 1; }
+
+# doc/layout.png, the picture of the drawn core (committed; remake after a layout change)
+layout-plot: build/layout/huldo_core.gds
+	klayout -zz -r tools/plot_layout.py -rd gds=build/layout/huldo_core.gds -rd png=doc/layout.png
 
 logic: build/huldo_cal_cosim.vvp
 

@@ -7,7 +7,4 @@ XM4 OUT DIODE VIN VIN sky130_fd_pr__pfet_01v8 W=160 L=2 nf=8 $ mirror output, sa
 XM5 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 $ tail, one third of 15 uA; three units of the 8/2 bias diode, since 10 uA left supply rejection at 100 kHz near 24 dB
 XM6 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 $ tail, second unit
 XM7 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 $ tail, third unit
-Cw1 OUT VSS 10f $ estimated wire load, OUT to the tgate and comparator
-Cw2 DIODE VSS 10f $ estimated wire load, DIODE to the comparator
-Cw3 TAIL VSS 15f $ estimated wire load, common source to the reducers
 .ends

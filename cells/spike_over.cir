@@ -3,7 +3,8 @@
 .subckt spike_over VIN VSS VOUT OUT BOOST_EN NB
 
 * slope input
-XC1 VOUT COUPLE sky130_fd_pr__cap_mim_m3_1 W=31 L=31 $ about 2 pF, so that 1 V/us gives 2 uA of displacement current
+XC1A VOUT COUPLE sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ half of about 2 pF, so that 1 V/us gives 2 uA of displacement current; two halves, since the kit's MIM cell stops at 30 um a side
+XC1B VOUT COUPLE sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ second half
 XR1 COUPLE INPUT VSS sky130_fd_pr__res_high_po_0p35 L=1.5 $ about 1.5 kOhm, a zero that damps the follower on the coupling capacitor
 
 * flipped voltage follower holding INPUT

@@ -333,3 +333,49 @@ stopped on an unknown subcircuit, and ``make review-runs`` failed with it. The b
 to read the current each reducer puts into OUT, with OUT held at the level a servoed finger of the
 pass device gives at the stand-in's current, since a fixed VIN - 0.6 V looks like full load to the
 load-sense replicas at ff_hot.
+
+Drawing the core
+----------------
+
+Failures met while drawing huldo_core with layout/huldo_core.tcl (Magic, the kit's sky130A
+technology), each found by Magic's full DRC or by ``signoff extract`` and mended in the script:
+
+- The kit's MIM cell stops at 30 um a side, so the reducers' 31 x 31 um coupling capacitor drew
+  as 30 x 30 without a warning. Each reducer now has two 22 x 22 um halves in its schematic
+  (1.97 pF against 1.95 pF) and in the layout.
+- Metal risers overlapping the kit MIM cell's top-plate contact gave "can't abut or partially
+  overlap between subcells", and metal3 over its bottom-plate via3 "can't overlap those layers".
+  The script now draws the capacitor itself in the top cell (plate, capm, contact and metal4), so
+  risers join plain metal.
+- Magic draws a via as its cut and least enclosure, so 0.15 and 0.2 um via areas failed the via
+  widths (0.26 and 0.28 um drawn). A lone via3 landing also failed metal3's least area (0.24 um2),
+  so it is 0.5 um square.
+- Gate contacts 0.19 um from a p diffusion failed licon.9 with the implant margin (0.235 um); the
+  poly bar's contacts now sit 0.25 um from every diffusion.
+- A row's ring side was placed from the slot pitch and overlapped the last device (diff/tap.3 and
+  the butted-junction rules); it is now placed 0.5 um past the last device's diffusion.
+- The channel above the capacitors was 0.8 um from them, inside capm.11 (1.34 um to unrelated
+  metal3); the channel now starts 2 um above.
+- Two resistors made with the same cell name left one: the second call replaced the first. Each
+  now takes its row's name. The kit's resistor cell also lands 0.265 um off the box it is given,
+  so the script reads the centre from where it landed before wiring its ends (LVS showed both
+  ends open).
+
+Extracted core against the schematic
+------------------------------------
+
+On the extracted core (signoff run of 2026-12-24, README table) every row that the schematic
+met is still met, but three moved the wrong way:
+
+- Undershoot rose from 148.6 to 175.5 mV and overshoot from 191.3 to 202.0 mV at ff_hot. Both
+  rows were already missed and pending; the drawn reducers add wiring capacitance on their inner
+  nodes (the flipped follower's GATE and INPUT, and the mirror nodes), which slows a boost that
+  was already late. Not mended: the rows stay pending with their three attempts, and the
+  extracted figures are now the recorded ones.
+- The trimmed error at ff_hot rose from 5.11 to 5.96 mV against 6 mV. The error at no load is
+  set by the amplifier's finite gain (43.5 to 44.5 dB on the core bench, under the 46 dB budget)
+  between the calibration point and the no-load gate voltage; the 0.85 mV added is the same
+  order as the core bench's FB-to-REF offset at code 16 (1.9 to 2.9 mV at the input, divided
+  by the loop). Not mended yet; it is finding 17 of the design review.
+- Phase margin at ff_hot without load fell from 59.0 to 56.7 degrees, from the wiring on OUT
+  (tracks to the DAC switches and both reducers).

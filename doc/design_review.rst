@@ -167,6 +167,44 @@ and ``make review-mismatch``), outside CI.
      - ``comparator`` in ``signoff run``: 186.5 ns at ss_cold at 0.454 V (the start-up run's
        DIODE sits at 0.4545 V), 0.58 ns at tt, 0.36 ns at ff_hot. Note that 10 mV lower the
        decision takes 249 ns (scratch copy), so the margin in level is thin.
+   * - 17
+     - Layout: the extracted core moves the regulator's rows (review of the drawn core).
+     - moderate
+     - Every regulator bench now simulates the extracted core (signoff/huldo.toml, layout key).
+       The trimmed error at ff_hot is the thin one; the amplifier's DC gain, which sets it, is
+       43.5 to 44.5 dB against the 46 dB budget and is pending (core_gain row).
+     - ``signoff run`` of 2026-12-24 on the extracted core: output error 5.96 mV at ff_hot
+       (0.04 mV of margin, 5.11 on the schematic), PSRR 25.86 dB, phase margin 56.7 degrees,
+       undershoot 175.5 mV and overshoot 202.0 mV (both pending). README gives every row.
+   * - 18
+     - Layout: matching of the input pair, the mirror and the trim DAC.
+     - serious
+     - Pair and mirror are one row each, ABBA four times with a dummy at each end, one device a
+       finger with the schematic's finger width; the DAC's 32 units are a 4 x 8 array with each
+       bit point-symmetric about the centre and a dummy at each row end. Each row has its own
+       guard ring.
+     - LVS matched in ``signoff run signoff/huldo_core.toml`` (2026-12-24); the planted fault
+       (one pair finger drawn on the other side) fails LVS there. Mismatch of the drawn
+       arrangement is not simulated: the kit's mismatch model has no gradient, so the
+       output_error_mismatch row (4.65 mV) draws the same random mismatch as the schematic.
+   * - 19
+     - Layout: symmetry of OUT and DIODE.
+     - moderate
+     - OUT and DIODE run as tracks in the same channels above the pair, the mirror and the DAC
+       switches; OUT also reaches both reducers.
+     - Wire capacitance summed per net from the extracted netlist (build/extracted/huldo_core.spice,
+       by a one-off script in the session, not committed): OUT 180.8 fF, DIODE 178.4 fF, FB
+       57.1 fF, REF 94.6 fF, TAIL 80.2 fF. The core bench's gain on the extracted core equals the
+       schematic's within 0.01 dB at tt and ss_cold.
+   * - 20
+     - Layout: coupling from the reducers into the pair.
+     - moderate
+     - The reducers stand in their own rows above the DAC, at least 60 um from the pair, and
+       their capacitors in the top rows. FB has no coupling to any reducer net.
+     - Same summation: the largest couplings to a pair net are REF to the undershoot reducer's
+       DUMP node 6.9 fF, REF to BOOST_EN 5.9 fF and OUT to BOOST_EN 5.2 fF; none of FB.
+       The effect of a BOOST_EN edge on REF through 5.9 fF was not simulated on its own; the
+       start-up row, which contains that edge, is met on the extracted core.
 
 Crossings
 ---------

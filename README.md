@@ -30,56 +30,67 @@ the main pair's tail and gain stay put.
 
 ## Results
 
-Figures from `signoff run signoff/huldo.toml` as `bash .ci/run` made it on 2026-12-24 in a
-fresh clone of commit 66070f1 with an empty HOME (8 cores, 2 min 1 s for the whole CI run); CI
-repeats the same run, and later commits change only documents and the wording of one pending row. Every figure is from the
-schematic netlists of the leaf cells with the logic in d_cosim. No figure is from an extracted
-layout or from the model yet, since neither exists. Margin is the distance from the worst figure
-to the limit.
+Figures from `signoff run signoff/huldo.toml` on 2026-12-24, on the tree committed as the
+commit that brought the drawn core (see `git log`), with 8 cores. Every regulator row now
+simulates the core (amplifier, trim DAC and both reducers) as extracted from its drawn layout
+(layout/huldo_core.tcl, capacitance only); the other leaf cells are still schematics with the logic
+in d_cosim. "Schematic" is the figure of the CI run of commit 66070f1, before the core was drawn
+and before the reducers' 31 x 31 um coupling capacitor became two 22 x 22 um halves. No figure is
+from the model yet, since it does not exist. Margin is the distance from the worst extracted
+figure to the limit.
 
-| Row | Limit | Worst | Where | Margin | Status |
-|---|---|---|---|---|---|
-| Output error after start-up, typical | at most 12 mV | 3.27 mV | tt | 8.73 mV | met |
-| Output error after start-up, every corner | at most 12 mV | 5.11 mV | ff_hot | 6.89 mV | met |
-| Output error after trim, 0 to 10 mA | at most 6 mV | 5.11 mV | ff_hot | 0.89 mV | met |
-| Output error after trim, 20 mismatch samples | at most 6 mV | 4.70 mV | tt sample 5 | 1.30 mV | met |
-| Output error before trim (code 16) | printed | 3.69 to 5.90 mV | every corner | | measured |
-| Output error before trim, 20 mismatch samples | printed | 3.02 to 5.42 mV | tt | | measured |
-| Enable to calibration done and output within 1 % | at most 30 us | 17.5 us | every corner | 12.5 us | met |
-| No-load quiescent current | at most 120 uA | 108.6 uA | tt | 11.4 uA | met |
-| Undershoot, 0 to 10 mA in 0.3 us | at most 60 mV | 148.6 mV | ff_hot | -88.6 mV | missed, pending |
-| Overshoot, 10 to 0 mA in 0.3 us | at most 60 mV | 191.3 mV | ff_hot | -131.3 mV | missed, pending |
-| Undershoot, stretch | at most 40 mV | 148.6 mV | ff_hot | | missed (stretch) |
-| Output noise, 100 Hz to 100 kHz, 10 mA | at most 60 uVrms | 11.3 uVrms | ff_hot | 48.7 uVrms | met |
-| Output noise, stretch | at most 30 uVrms | 11.3 uVrms | ff_hot | 18.7 uVrms | met (stretch) |
-| PSRR at 100 kHz, 10 mA, 1.6 to 2.0 V | at least 25 dB | 26.0 dB | ff_hot, 1.6 V | 1.0 dB | met |
-| Phase margin, 0 and 10 mA | at least 50 deg | 59.0 deg | ff_hot, no load | 9.0 deg | met |
-| Model undershoot against the transistors | at most 20 % | none | | | not built, pending |
-| Logic bench failures, unknown outputs after reset | 0 | none | | | not built, pending |
-| Logic flow violations and slack | 0, at least 0 ns | none | | | not built, pending |
+| Row | Limit | Extracted, worst | Where | Schematic | Change | Margin | Status |
+|---|---|---|---|---|---|---|---|
+| Output error after start-up, typical | at most 12 mV | 4.09 mV | tt | 3.27 mV | +0.82 mV | 7.91 mV | met |
+| Output error after start-up, every corner | at most 12 mV | 5.96 mV | ff_hot | 5.11 mV | +0.85 mV | 6.04 mV | met |
+| Output error after trim, 0 to 10 mA | at most 6 mV | 5.96 mV | ff_hot | 5.11 mV | +0.85 mV | 0.04 mV | met |
+| Output error after trim, 20 mismatch samples | at most 6 mV | 4.65 mV | tt sample 20 | 4.70 mV | -0.05 mV | 1.35 mV | met |
+| Output error before trim (code 16) | printed | 3.62 to 5.96 mV | every corner | 3.69 to 5.90 mV | | | measured |
+| Output error before trim, 20 mismatch samples | printed | 1.61 to 5.78 mV | tt | 3.02 to 5.42 mV | | | measured |
+| Enable to calibration done and output within 1 % | at most 30 us | 17.5 us | every corner | 17.5 us | 0 | 12.5 us | met |
+| No-load quiescent current | at most 120 uA | 108.7 uA | tt | 108.6 uA | +0.1 uA | 11.3 uA | met |
+| Undershoot, 0 to 10 mA in 0.3 us | at most 60 mV | 175.5 mV | ff_hot | 148.6 mV | +26.9 mV | -115.5 mV | missed, pending |
+| Overshoot, 10 to 0 mA in 0.3 us | at most 60 mV | 202.0 mV | ff_hot | 191.3 mV | +10.7 mV | -142.0 mV | missed, pending |
+| Undershoot, stretch | at most 40 mV | 175.5 mV | ff_hot | 148.6 mV | | | missed (stretch) |
+| Output noise, 100 Hz to 100 kHz, 10 mA | at most 60 uVrms | 11.3 uVrms | ff_hot | 11.3 uVrms | 0 | 48.7 uVrms | met |
+| Output noise, stretch | at most 30 uVrms | 11.3 uVrms | ff_hot | 11.3 uVrms | 0 | 18.7 uVrms | met (stretch) |
+| PSRR at 100 kHz, 10 mA, 1.6 to 2.0 V | at least 25 dB | 25.86 dB | ff_hot, 1.6 V | 26.0 dB | -0.1 dB | 0.86 dB | met |
+| Phase margin, 0 and 10 mA | at least 50 deg | 56.7 deg | ff_hot, no load | 59.0 deg | -2.3 deg | 6.7 deg | met |
+| Model undershoot against the transistors | at most 20 % | none | | | | | not built, pending |
+| Logic bench failures, unknown outputs after reset | 0 | none | | | | | not built, pending |
+| Logic flow violations and slack | 0, at least 0 ns | none | | | | | not built, pending |
 
 The project's own rows:
 
-| Row | Limit | Worst | Where | Margin | Status |
-|---|---|---|---|---|---|
-| Settling after each load edge into 6 mV | at most 2 us | 0.95 us | ff_hot | 1.05 us | met |
-| Settling, 20 mismatch samples | at most 2 us | 0.92 us | tt sample 13 | 1.08 us | met |
-| VOUT extrema beyond 6 mV after each edge | at most 2 | 7 | ss_cold | -5 | missed, pending |
-| Extrema, 20 mismatch samples | at most 2 | 5 | tt sample 7 | -3 | missed, pending |
-| Steady ripple at 10 mA and no load | at most 2 mV | 0 mV | every corner | 2 mV | met |
-| Steady ripple, 20 mismatch samples | at most 2 mV | 0 mV | tt | 2 mV | met |
-| Undershoot and overshoot, 20 mismatch samples | printed | 132 to 145 mV and 162 to 170 mV | tt | | measured |
-| Pass leak at VOUT 1.2 V, share of the divider current | at most 50 % | 7.6 % | ff_hot | 42.4 % | met |
-| Comparator decision on 1 mV at the calibration level | at most 250 ns | 186.5 ns | ss_cold | 63.5 ns | met |
-| Wrong comparator decisions | 0 | 0 | every corner | | met |
+| Row | Limit | Extracted, worst | Where | Schematic | Margin | Status |
+|---|---|---|---|---|---|---|
+| Settling after each load edge into 6 mV | at most 2 us | 0.98 us | ff_hot | 0.95 us | 1.02 us | met |
+| Settling, 20 mismatch samples | at most 2 us | 0.95 us | tt sample 16 | 0.92 us | 1.05 us | met |
+| VOUT extrema beyond 6 mV after each edge | at most 2 | 7 | ss_cold | 7 | -5 | missed, pending |
+| Extrema, 20 mismatch samples | at most 2 | 7 | tt sample 15 | 5 | -5 | missed, pending |
+| Steady ripple at 10 mA and no load | at most 2 mV | 0 mV | every corner | 0 mV | 2 mV | met |
+| Steady ripple, 20 mismatch samples | at most 2 mV | 0 mV | tt | 0 mV | 2 mV | met |
+| Undershoot and overshoot, 20 mismatch samples | printed | 148 to 165 mV and 171 to 180 mV | tt | 132 to 145 and 162 to 170 mV | | measured |
+| Pass leak at VOUT 1.2 V, share of the divider current | at most 50 % | 7.6 % | ff_hot | 7.6 % | 42.4 % | met |
+| Comparator decision on 1 mV at the calibration level | at most 250 ns | 186.5 ns | ss_cold | 186.5 ns | 63.5 ns | met |
+| Wrong comparator decisions | 0 | 0 | every corner | 0 | | met |
+
+The drawn core (signoff/huldo_core.toml, kind analog): DRC 0 in Magic's full rules and in the
+kit's KLayout deck, LVS matched, area 34,665 um2, wiring capacitance 1,969 fF. Its own row,
+the amplifier's open-loop DC gain from FB to OUT with the pass device's gate as load (benches/core_gain.sp),
+reads 43.5 dB (ss_cold) to 44.5 dB (tt) on the extracted core against the 46 dB that HULDO architecture, Budgets, DC error
+asks, and stays pending. The layout is drawn in doc/layout.png (make layout-plot).
 
 Undershoot and overshoot stay open after three recorded design attempts. The analysis is in
 doc/design_notes.rst: a fast linear slope drive oscillates at 10 mA, and one with little rest
-current fires in bursts. The planted fault (the isolation gate's two controls swapped in the
-assembly) fails the typical output-error row, as the sign-off's fault check requires. The
+current fires in bursts. The extracted core makes both about 11 to 27 mV worse, and the trimmed
+error at ff_hot comes within 0.04 mV of its limit (doc/design_review.rst, finding 17). The planted
+faults are caught: the isolation gate's two controls swapped in the assembly fail the typical
+output-error row, and one input-pair finger drawn on the other side fails LVS. The
 start-up at typical is plotted in doc/startup_tt.png, drawn from the first cut's run (commit 45d6222) and not redrawn for the present reducers. Runs outside CI (the crossings of the
 specification's ranges, the slope-loop margin and a 200-sample mismatch run) are recorded in
-doc/design_review.rst and doc/design_notes.rst.
+doc/design_review.rst and doc/design_notes.rst; they were made on the schematic core and were not
+repeated on the extracted one.
 
 ## Ports
 
@@ -115,7 +126,7 @@ The tests are the ones CI runs:
     bash .ci/run
 
 `signoff` is a tool that the project needs: it is the sign-off command of the machine, and CI
-runs `signoff run` on each configuration in signoff/. Only a last line of SIGNOFF PASS is signed
+runs `signoff run` on each configuration in signoff/ (huldo.toml, the regulator; huldo_core.toml, the drawn core). Only a last line of SIGNOFF PASS is signed
 off. Until every part of the specification is built, the run ends in SIGNOFF OPEN, and
 signoff/pending lists each open item with its reason.
 
@@ -131,4 +142,6 @@ signoff/pending lists each open item with its reason.
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | review/ | configurations and analysis benches for the runs outside CI (crossings, slope-loop margin) |
 | tests/ | known-answer tests of the measurement blocks and the planted faults |
+| layout/ | the Magic script that draws the core (make layout writes build/layout/huldo_core.gds) |
+| tools/ | schematic writer from cells/, plot scripts (start-up, layout) |
 | doc/ | design review, design notes and plots |
