@@ -364,7 +364,7 @@ technology), each found by Magic's full DRC or by ``signoff extract`` and mended
 Extracted core against the schematic
 ------------------------------------
 
-On the extracted core (signoff run of 2026-12-24, README table) every row that the schematic
+On the extracted core (the CI run of commit c025062 on 2026-12-24, README table) every row that the schematic
 met is still met, but three moved the wrong way:
 
 - Undershoot rose from 148.6 to 175.5 mV and overshoot from 191.3 to 202.0 mV at ff_hot. Both

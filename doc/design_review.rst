@@ -173,7 +173,7 @@ and ``make review-mismatch``), outside CI.
      - Every regulator bench now simulates the extracted core (signoff/huldo.toml, layout key).
        The trimmed error at ff_hot is the thin one; the amplifier's DC gain, which sets it, is
        43.5 to 44.5 dB against the 46 dB budget and is pending (core_gain row).
-     - ``signoff run`` of 2026-12-24 on the extracted core: output error 5.96 mV at ff_hot
+     - ``signoff run`` in the CI run of commit c025062 (2026-12-24) on the extracted core: output error 5.96 mV at ff_hot
        (0.04 mV of margin, 5.11 on the schematic), PSRR 25.86 dB, phase margin 56.7 degrees,
        undershoot 175.5 mV and overshoot 202.0 mV (both pending). README gives every row.
    * - 18
@@ -183,7 +183,7 @@ and ``make review-mismatch``), outside CI.
        finger with the schematic's finger width; the DAC's 32 units are a 4 x 8 array with each
        bit point-symmetric about the centre and a dummy at each row end. Each row has its own
        guard ring.
-     - LVS matched in ``signoff run signoff/huldo_core.toml`` (2026-12-24); the planted fault
+     - LVS matched in ``signoff run signoff/huldo_core.toml`` (CI run of commit c025062); the planted fault
        (one pair finger drawn on the other side) fails LVS there. Mismatch of the drawn
        arrangement is not simulated: the kit's mismatch model has no gradient, so the
        output_error_mismatch row (4.65 mV) draws the same random mismatch as the schematic.
