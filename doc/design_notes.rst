@@ -368,14 +368,13 @@ On the extracted core (the CI run of commit c025062 on 2026-12-24, README table)
 met is still met, but three moved the wrong way:
 
 - Undershoot rose from 148.6 to 175.5 mV and overshoot from 191.3 to 202.0 mV at ff_hot. Both
-  rows were already missed and pending; the drawn reducers add wiring capacitance on their inner
-  nodes (the flipped follower's GATE and INPUT, and the mirror nodes), which slows a boost that
-  was already late. Not mended: the rows stay pending with their three attempts, and the
+  rows were already missed and pending. The likely cause is the wiring capacitance the drawn
+  reducers add on their inner nodes, which slows a boost that was already late; no run has
+  isolated it. Not mended: the rows stay pending with their three attempts, and the
   extracted figures are now the recorded ones.
 - The trimmed error at ff_hot rose from 5.11 to 5.96 mV against 6 mV. The error at no load is
   set by the amplifier's finite gain (43.5 to 44.5 dB on the core bench, under the 46 dB budget)
   between the calibration point and the no-load gate voltage; the 0.85 mV added is the same
-  order as the core bench's FB-to-REF offset at code 16 (1.9 to 2.9 mV at the input, divided
-  by the loop). Not mended yet; it is finding 17 of the design review.
-- Phase margin at ff_hot without load fell from 59.0 to 56.7 degrees, from the wiring on OUT
-  (tracks to the DAC switches and both reducers).
+  order as the core bench's FB-to-REF offset at code 16 (1.9 to 2.9 mV at the input); which parasitic moved it was not isolated by a run. Not mended yet; it is finding 17 of the design review.
+- Phase margin at ff_hot without load fell from 59.0 to 56.7 degrees. OUT carries 181 fF of
+  wiring (tracks to the DAC switches and both reducers), the likely cause; not isolated by a run.
