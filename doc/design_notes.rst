@@ -378,3 +378,30 @@ met is still met, but three moved the wrong way:
   order as the core bench's FB-to-REF offset at code 16 (1.9 to 2.9 mV at the input); which parasitic moved it was not isolated by a run. Not mended yet; it is finding 17 of the design review.
 - Phase margin at ff_hot without load fell from 59.0 to 56.7 degrees. OUT carries 181 fF of
   wiring (tracks to the DAC switches and both reducers), the likely cause; not isolated by a run.
+
+Amplifier gain under its 46 dB budget
+-------------------------------------
+
+The core bench (benches/core_gain.sp) reads 43.5 dB at ss_cold, 44.5 at tt and 44.1 at ff_hot on
+the schematic, against the 46 dB that HULDO architecture, Budgets, DC error sets. A helper's
+analysis on scratch copies of that bench, with OUT forced and swept by 2 mV at the 1 mA point,
+found that the REF-side input device sets 74 to 90 % of the conductance on OUT (1.03 of 1.15 uS at
+ss_cold). The mirror sets 10 to 25 %, and the DAC and both reducers set under 2 %. Even with a
+perfect mirror the pair would give 44.5 dB at ss_cold, where OUT sits at 0.66 V for 1 mA and the
+device keeps only 0.34 V across it. In weak inversion that device's output conductance hardly
+falls with L: at ss_cold it reads 1.03 uS at 80/4 and 1.00 uS at 320/16, at the same W/L. The
+comment "L=4 sets the gain" on XM1 in cells/ea.cir overstates this.
+
+Two recorded attempts, each run with ``signoff sim ... --schematic`` at the three corners and
+kept out of the cells because both failed:
+
+1. Mirror 240/3 (eight fingers of 30/3), pair unchanged: 44.9 / 43.8 / 44.7 dB (tt / ss_cold /
+   ff_hot). No-load phase margin fell 5 to 6 degrees. One of 20 mismatch samples at ss_cold
+   trimmed to code 31 and left 14.4 mV of error; the cause was not found.
+2. Pair 80/8 (eight fingers of 10/8) with the same mirror: 45.4 / 44.6 / 45.0 dB. PSRR at ff_hot
+   fell to 24.83 dB, missing its 25 dB.
+
+In scratch sweeps of the core bench alone, the best size reached 45.4 dB at ss_cold (pair 80/20,
+mirror 320/4), at 31 % less gm. Sizing alone does not reach 46 dB. Getting there would need more
+drain voltage on the pair at ss_cold, where a cascode has no room, so it is a change of
+structure for the design review. The output error rows that this gain serves are met.
