@@ -8,8 +8,8 @@
 # Each device has its sources and drains on vertical metal1 stripes, drains strapped by a metal2 bar above the
 # ring and sources by a second bar above that; its gates are joined by a poly bar below it. Three metal3 risers
 # take gate, drain bar and source bar up to their tracks. A net whose tracks lie in several channels gets a
-# metal3 spine at the left edge. The MIM capacitors and poly resistors stand in the top row, so that no metal3
-# route passes a capacitor plate. Every port is labelled on its metal in this, the top cell.
+# metal3 spine at the left edge. Each reducer's MIM capacitors and poly resistor stand in a row of their own
+# above its devices, so that no metal3 route passes a capacitor plate. Every port is labelled on its metal in this, the top cell.
 #
 # Matching. The input pair is one row, ABBA ABBA ABBA ABBA with a dummy at each end; the mirror is the same
 # pattern in the p row above it; the trim DAC's 32 units lie in a 4 x 8 array, each bit's units point-symmetric
@@ -67,7 +67,8 @@ set SLOTGAP 0.8   ;# between the drawings of two devices in a row
 
 # ---------------------------------------------------------------- netlist bookkeeping
 
-# channel(ROW) = ordered nets of that row; uses(NET) = rows whose channel holds NET; risers(ROW) = {net x ybottom}
+# channel(ROW) = ordered nets of that row; uses(NET) = rows whose channel holds NET;
+# risers(ROW) = {net x ybottom layer}
 array set channel {}
 array set uses {}
 array set risers {}
@@ -78,6 +79,13 @@ proc use_net {row net} {
     if {[lsearch -exact $channel($row) $net] < 0} { lappend channel($row) $net }
     if {![info exists uses($net)] || [lsearch -exact $uses($net) $row] < 0} { lappend uses($net) $row }
 }
+# starts a row's bookkeeping
+proc new_row {name} {
+    global channel risers rows
+    set channel($name) {}
+    set risers($name) {}
+    lappend rows $name
+}
 proc riser {row net x y {layer m3}} {
     global risers
     use_net $row $net
@@ -86,7 +94,7 @@ proc riser {row net x y {layer m3}} {
 
 # ---------------------------------------------------------------- one MOSFET
 # Draws a MOSFET of nf fingers (each W/nf wide) with its diffusion's lower left at (x, y0). Stripe 0 is a
-# source, sources and drains alternate. Returns the x range it uses and the riser x of gate, drain and source.
+# source, sources and drains alternate. Returns the x where its drawing ends.
 proc mos {row model w l nf d gt s x y0 ybar_d ybar_s} {
     global C GC DE RISER
     switch $model {
@@ -143,13 +151,8 @@ proc mos {row model w l nf d gt s x y0 ybar_d ybar_s} {
     }
     # drain and source risers: inside the device where it is wide, else to its right
     set span [expr {$xd1 - $xd0}]
-    if {$span >= 2 * $RISER + 0.4} {
-        set xdr [expr {$xd0 + 0.3}]
-        set xsr [+ $xdr $RISER]
-    } else {
-        set xdr [+ $xd1 0.4]
-        set xsr [+ $xdr $RISER]
-    }
+    set xdr [expr {$span >= 2 * $RISER + 0.4 ? $xd0 + 0.3 : $xd1 + 0.4}]
+    set xsr [+ $xdr $RISER]
     set xend [expr {max($xd1, $xsr + 0.17)}]
     set dstr {}; set sstr {}
     foreach {a b} $stripes { lappend sstr $a; if {$b ne ""} { lappend dstr $b } }
@@ -169,11 +172,11 @@ proc tap {kind x1 y1 x2 y2} {
     global TAPW
     if {$kind eq "n"} { set t psubdiff; set tc psubdiffcont } else { set t nsubdiff; set tc nsubdiffcont }
     R $t $x1 $y1 $x2 $y2
+    R $tc [+ $x1 0.12] [+ $y1 0.12] [- $x2 0.12] [- $y2 0.12]
+    # local interconnect 0.08 past the contacts along the strip
     if {$x2 - $x1 > $y2 - $y1} {
-        R $tc [+ $x1 0.12] [+ $y1 0.12] [- $x2 0.12] [- $y2 0.12]
         R li [+ $x1 0.04] [+ $y1 0.12] [- $x2 0.04] [- $y2 0.12]
     } else {
-        R $tc [+ $x1 0.12] [+ $y1 0.12] [- $x2 0.12] [- $y2 0.12]
         R li [+ $x1 0.12] [+ $y1 0.04] [- $x2 0.12] [- $y2 0.04]
     }
 }
@@ -182,10 +185,8 @@ proc tap {kind x1 y1 x2 y2} {
 # devices: list of {name model w l nf d g s}. Draws the row with its ring base at y and returns the y where
 # the row's channel begins.
 proc row {name kind devices y} {
-    global channel risers rows TAPW SLOTGAP x_left
-    set channel($name) {}
-    set risers($name) {}
-    lappend rows $name
+    global TAPW SLOTGAP x_left
+    new_row $name
     set wmax 0
     foreach dev $devices {
         lassign $dev n model w l nf
@@ -202,7 +203,7 @@ proc row {name kind devices y} {
         set x [+ $xend $SLOTGAP]
     }
     # the ring: taps on four sides; metal1 and a riser on its left side carry its supply
-    set x1 [- $x_left 0.0]
+    set x1 $x_left
     set x2 [expr {$xend + 0.5 + $TAPW}]
     set body [expr {$kind eq "n" ? "VSS" : "VIN"}]
     tap $kind $x1 $y $x2 [+ $y $TAPW]
@@ -217,7 +218,6 @@ proc row {name kind devices y} {
     if {$kind eq "p"} {
         R nwell [- $x1 0.18] [- $y 0.18] [+ $x2 0.18] [expr {$yt + $TAPW + 0.18}]
     }
-    set ::row_right($name) $x2
     return [expr {$ybar_s + 0.32 + 0.5}]
 }
 
@@ -236,10 +236,8 @@ proc mim {cx cy w l} {
 # plate rise in metal4 and its bottom plate in metal3; a resistor's ends leave on metal1 stubs to either side of its own
 # guard ring (the substrate) and rise in metal3. Returns the y where the row's channel begins.
 proc passives {name devices y} {
-    global channel risers rows x_left
-    set channel($name) {}
-    set risers($name) {}
-    lappend rows $name
+    global x_left
+    new_row $name
     set x [+ $x_left 1.0]
     set ytop $y
     foreach dev $devices {
@@ -282,7 +280,7 @@ proc passives {name devices y} {
 # ---------------------------------------------------------------- channels
 # Lays the tracks of a row's channel from y, brings each riser up to its track, and returns the next row's y.
 proc channel {name y} {
-    global channel risers TRACK track_y track_x1 track_x2 x_left
+    global channel risers TRACK track_y track_x1 track_x2
     set k 0
     foreach net $channel($name) {
         set yc [expr {$y + $k * $TRACK + 0.16}]
@@ -337,39 +335,44 @@ proc spines {} {
 
 # ---------------------------------------------------------------- the blocks
 
+# draws a row (n, p, or c for capacitors and resistors) at y with its channel above, and moves y past both
+proc place {name kind devices} {
+    global y
+    if {$kind eq "c"} { set top [passives $name $devices $y] } else { set top [row $name $kind $devices $y] }
+    set y [channel $name $top]
+}
+
 set x_left 0.0
 set y 0.0
 # Error amplifier. Pair units: 8 fingers of 10/4 a side (schematic 80/4, nf 8), ABBA four times, dummies at
 # the ends tied to VSS. Mirror units: 8 fingers of 20/2 a side (schematic 160/2, nf 8), same pattern.
 proc ea_rows {} {
-    global y
     set pair {}
     lappend pair {DUM1 nfet_01v8_lvt 10 4 1 VSS VSS VSS}
     foreach u {A B B A A B B A A B B A A B B A} {
         if {$u eq "A"} { lappend pair {M1 nfet_01v8_lvt 10 4 1 DIODE FB TAIL} } else { lappend pair {M2 nfet_01v8_lvt 10 4 1 OUT REF TAIL} }
     }
     lappend pair {DUM2 nfet_01v8_lvt 10 4 1 VSS VSS VSS}
-    set y [channel ea_pair [row ea_pair n $pair $y]]
+    place ea_pair n $pair
     set tail {
         {M5 nfet_01v8_lvt 8 2 1 TAIL NB VSS}
         {M6 nfet_01v8_lvt 8 2 1 TAIL NB VSS}
         {M7 nfet_01v8_lvt 8 2 1 TAIL NB VSS}
     }
-    set y [channel ea_tail [row ea_tail n $tail $y]]
+    place ea_tail n $tail
     set mirror {}
     lappend mirror {DUM3 pfet_01v8 20 2 1 VIN VIN VIN}
     foreach u {A B B A A B B A A B B A A B B A} {
         if {$u eq "A"} { lappend mirror {M3 pfet_01v8 20 2 1 DIODE DIODE VIN} } else { lappend mirror {M4 pfet_01v8 20 2 1 OUT DIODE VIN} }
     }
     lappend mirror {DUM4 pfet_01v8 20 2 1 VIN VIN VIN}
-    set y [channel ea_mirror [row ea_mirror p $mirror $y]]
+    place ea_mirror p $mirror
 }
 
 # Trim DAC. 32 units of 1/4 in four rows of eight, each row with a dummy at both ends; the digit names the
 # bit whose group a unit belongs to, F the fixed unit to OUT. Each bit's units lie point-symmetric about the
 # array's centre (row r, column c against row 3-r, column 7-c); bit 0 and F share the central pair.
 proc trim_dac_rows {} {
-    global y
     set map {
         {4 3 4 2 2 4 3 4}
         {3 4 4 0 1 4 4 3}
@@ -384,7 +387,7 @@ proc trim_dac_rows {} {
             lappend units [list MU$u pfet_01v8 1 4 1 $drain PB VIN]
         }
         lappend units {DUM pfet_01v8 1 4 1 VIN VIN VIN}
-        set y [channel dac_units$r [row dac_units$r p $units $y]]
+        place dac_units$r p $units
         incr r
     }
     # steering switches and the bits' inverters
@@ -394,15 +397,14 @@ proc trim_dac_rows {} {
         lappend sw [list SO$b pfet_01v8 1 0.15 1 OUT T$b d.N$b]
         lappend sw [list IP$b pfet_01v8 1 0.15 1 d.TN$b T$b VIN]
     }
-    set y [channel dac_switches [row dac_switches p $sw $y]]
+    place dac_switches p $sw
     set inv {}
     foreach b {0 1 2 3 4} { lappend inv [list IN$b nfet_01v8 0.5 0.15 1 d.TN$b T$b VSS] }
-    set y [channel dac_inverters [row dac_inverters n $inv $y]]
+    place dac_inverters n $inv
 }
 
 # Undershoot reducer (u.* are its inner nets)
 proc spike_under_rows {} {
-    global y
     set n {
         {M4 nfet_01v8_lvt 8 4 2 u.GATE NB VSS}
         {M6 nfet_01v8_lvt 4 4 1 u.BIAS NB VSS}
@@ -419,7 +421,7 @@ proc spike_under_rows {} {
         {M12 nfet_01v8_lvt 8 0.5 2 OUT REF u.SWITCHED}
         {M22 nfet_01v8_lvt 8 0.5 2 VIN u.DUMP u.SWITCHED}
     }
-    set y [channel under_n [row under_n n $n $y]]
+    place under_n n $n
     set p {
         {M1 pfet_01v8_lvt 8 0.5 2 u.GATE u.BIAS u.INPUT}
         {M2 pfet_01v8 2 1 1 u.INPUT u.GATE VIN}
@@ -429,19 +431,18 @@ proc spike_under_rows {} {
         {M17 pfet_01v8_lvt 0.42 20 1 u.KEEP u.BIAS VIN}
         {M14 pfet_01v8 2.4 0.15 1 u.DUMP OUT VIN}
     }
-    set y [channel under_p [row under_p p $p $y]]
+    place under_p p $p
     set c {
         {cap C1A 22 22 VOUT u.COUPLE}
         {cap C1B 22 22 VOUT u.COUPLE}
         {cap C2 10 10 u.BIAS VIN}
         {res R1 1.5 u.COUPLE u.INPUT}
     }
-    set y [channel under_c [passives under_c $c $y]]
+    place under_c c $c
 }
 
 # Overshoot reducer (o.* are its inner nets)
 proc spike_over_rows {} {
-    global y
     set n {
         {M1 nfet_01v8_lvt 16 0.5 4 o.GATE NB o.INPUT}
         {M2 nfet_01v8_lvt 2 1 1 o.INPUT o.GATE VSS}
@@ -451,7 +452,7 @@ proc spike_over_rows {} {
         {M13 nfet_01v8_lvt 0.42 20 1 o.KEEP NB VSS}
         {M17 nfet_01v8 0.42 0.15 1 o.BOOST_N BOOST_EN VSS}
     }
-    set y [channel over_n [row over_n n $n $y]]
+    place over_n n $n
     set p {
         {M4 pfet_01v8 4 2 1 o.GATE o.SOURCE VIN}
         {M5 pfet_01v8 2 2 1 o.SOURCE o.SOURCE VIN}
@@ -465,14 +466,14 @@ proc spike_over_rows {} {
         {M18 pfet_01v8 0.84 0.15 1 o.BOOST_N BOOST_EN VIN}
         {M19 pfet_01v8 8 0.15 2 o.ENABLED o.BOOST_N VIN}
     }
-    set y [channel over_p [row over_p p $p $y]]
+    place over_p p $p
     set c {
         {cap C1A 22 22 VOUT o.COUPLE}
         {cap C1B 22 22 VOUT o.COUPLE}
         {cap C2 10 10 o.SOURCE VIN}
         {res R1 1.5 o.COUPLE o.INPUT}
     }
-    set y [channel over_c [passives over_c $c $y]]
+    place over_c c $c
 }
 
 foreach part $parts { ${part}_rows }
