@@ -392,8 +392,9 @@ device keeps only 0.34 V across it. In weak inversion that device's output condu
 falls with L: at ss_cold it reads 1.03 uS at 80/4 and 1.00 uS at 320/16, at the same W/L. The
 comment "L=4 sets the gain" on XM1 in cells/ea.cir overstates this.
 
-Two recorded attempts, each run with ``signoff sim ... --schematic`` at the three corners and
-kept out of the cells because both failed:
+Two recorded attempts, each run with ``signoff sim ... --schematic`` at the three corners in a
+helper's working copy that was not kept; neither change was committed, since both failed, so their
+figures can be made again only by editing cells/ea.cir as described:
 
 1. Mirror 240/3 (eight fingers of 30/3), pair unchanged: 44.9 / 43.8 / 44.7 dB (tt / ss_cold /
    ff_hot). No-load phase margin fell 5 to 6 degrees. One of 20 mismatch samples at ss_cold
