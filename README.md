@@ -31,7 +31,7 @@ the main pair's tail and gain stay put.
 ## Results
 
 Figures from `signoff run signoff/huldo.toml` as `bash .ci/run` made it on 2026-12-24 in a
-fresh clone of commit c025062 with an empty HOME (8 cores shared with one helper's runs, 6 min 11 s
+fresh clone of commit f957460 with an empty HOME (8 cores, 5 min 54 s
 for the whole CI run, both configurations); later commits change only documents. Every regulator row now
 simulates the core (amplifier, trim DAC and both reducers) as extracted from its drawn layout
 (layout/huldo_core.tcl, capacitance only); the other leaf cells are still schematics with the logic
