@@ -9,7 +9,7 @@ CELLS := $(CORE_PARTS) $(LEAVES)
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists schematics check-schematics logic layout layout-plot clean
+.PHONY: all netlists schematics check-schematics logic layout layout-plot venv startup datasheet-plots clean
 all: netlists logic layout
 
 # every cell, so that block benches can include a core part on its own
@@ -49,6 +49,29 @@ build/layout/huldo_core.gds: layout/huldo_core.tcl
 # doc/layout.png, the picture of the drawn core (committed; remake after a layout change)
 layout-plot: build/layout/huldo_core.gds
 	klayout -zz -r tools/plot_layout.py -rd gds=build/layout/huldo_core.gds -rd png=doc/layout.png
+
+# the main job: start-up of the whole regulator at typical, plotted in build/plots/startup_tt.png
+startup: all venv
+	signoff sim signoff/huldo.toml startup --corner tt --samples 0 -j 1
+	@mkdir -p build/plots
+	$(VENV_PYTHON) tools/plot_startup.py build/signoff/huldo.sim.startup/spec/startup/tt build/plots/startup_tt.png \
+	  "start-up at tt, extracted core (signoff sim startup)"
+
+# the plot scripts' packages, pinned, in a folder of their own
+VENV_PYTHON := build/venv/bin/python
+venv: build/venv/installed
+build/venv/installed: tools/requirements.txt
+	@rm -rf build/venv
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet -r tools/requirements.txt
+	@touch $@
+
+# the datasheet's curves (committed in doc/), drawn from a whole sign-off run of signoff/huldo.toml;
+# RUN names that run in each title, for example RUN="CI run of 1234abc"
+SPEC ?= build/signoff/huldo/spec
+datasheet-plots: venv
+	@test -n "$(RUN)" || { echo 'name the run: make datasheet-plots RUN="CI run of COMMIT"'; exit 1; }
+	$(VENV_PYTHON) tools/plot_datasheet.py $(SPEC) doc --run "$(RUN)"
 
 logic: build/huldo_cal_cosim.vvp
 

@@ -12,5 +12,8 @@ set num_threads=1
 save VOUT
 tran 1n $&tend 0 5n
 let out = v(VOUT)
+
+* waveform for the datasheet plot
+wrdata load_step.txt out
 .endc
 .include measure_load_step.inc

@@ -15,5 +15,10 @@ let vout_op = v(VOUT)
 set vout_dc = "$&vout_op"
 ac dec 40 1 100meg
 let gain = -v(FB_TAP) / v(FB_RUN)
+
+* curve for the datasheet plot
+let gain_db = db(gain)
+let gain_deg = 180 / pi * cph(gain)
+wrdata loop.txt gain_db gain_deg
 .endc
 .include measure_loop.inc

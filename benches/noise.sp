@@ -10,5 +10,9 @@ op
 let vout_op = v(VOUT)
 set vout_dc = "$&vout_op"
 noise v(VOUT) Vref_source dec 50 100 100k
+
+* density for the datasheet plot
+setplot noise1
+wrdata noise.txt onoise_spectrum
 .endc
 .include measure_noise.inc

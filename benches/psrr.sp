@@ -9,6 +9,10 @@ set num_threads=1
 op
 let vout_op = v(VOUT)
 set vout_dc = "$&vout_op"
-ac dec 20 10k 1meg
+ac dec 20 100 10meg
+
+* curve for the datasheet plot
+let supply_db = vdb(VOUT)
+wrdata psrr.txt supply_db
 .endc
 .include measure_psrr.inc

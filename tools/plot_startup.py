@@ -10,8 +10,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 
-def main():
-    folder, target = Path(sys.argv[1]), Path(sys.argv[2])
+def draw(folder, target, title):
     data = np.loadtxt(folder / "startup.txt")
     if data.ndim != 2 or data.shape[1] < 6:
         raise SystemExit(f"{folder / 'startup.txt'} does not hold time, VOUT, READY and the code")
@@ -26,11 +25,19 @@ def main():
     upper.legend(loc="lower right", fontsize=8)
     lower.step(time_us, code, where="post")
     lower.set_ylabel("trim code")
-    lower.set_xlabel("time from start (us)")
+    lower.set_xlabel("time from the start of the run (us)")
     lower.set_ylim(-1, 32)
-    figure.suptitle(sys.argv[3] if len(sys.argv) > 3 else f"start-up, {folder.name}", fontsize=10)
+    figure.suptitle(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(target)
+    plt.close(figure)
+
+
+def main():
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_startup.py RUN_FOLDER PNG [TITLE]")
+    folder, target = Path(sys.argv[1]), Path(sys.argv[2])
+    draw(folder, target, sys.argv[3] if len(sys.argv) > 3 else f"start-up, {folder.name}")
 
 
 if __name__ == "__main__":
