@@ -406,3 +406,19 @@ In scratch sweeps of the core bench alone, the best size reached 45.4 dB at ss_c
 mirror 320/4), at 31 % less gm. Sizing alone does not reach 46 dB. Getting there would need more
 drain voltage on the pair at ss_cold, where a cascode has no room, so it is a change of
 structure for the design review. The output error rows that this gain serves are met.
+
+Logic bench end check fooled by a mid-range code
+------------------------------------------------
+
+The logic bench first counted how often codes 0 and 31 came out anywhere in its offset sweep, to
+show that the sweep reaches both ends of the trim range. A stand-in whose top trim bit flips as
+READY rises still passed that count, because offsets near zero then give 0 and 31. The end checks
+now take only the offsets beyond the range by more than the noise window, and each of those must
+hold code 0 or code 31.
+
+Icarus and a conditional of strings
+-----------------------------------
+
+Icarus 13 stopped elaborating the reset test with ``Data types string and bool of ternary do not
+match`` on a conditional that chose between ``$sformatf`` and string literals. The test names its
+outputs through a function with a case statement instead.

@@ -147,6 +147,84 @@ def schematic_garbled():
 SCRIPTS = {"schematic_known": schematic_known, "schematic_garbled": schematic_garbled}
 
 
+# Calibration logic bench and reset test, run through their script on stand-ins for the RTL
+LOGIC_SWEEP_POINTS = 320
+
+
+def logic_run(source):
+    with tempfile.TemporaryDirectory() as folder:
+        done = subprocess.run(["bash", ROOT / "benches/logic/run.sh"], capture_output=True, text=True, timeout=600,
+                              env={**os.environ, "HULDO_CAL_RTL": str(source), "SIGNOFF_DIR": folder})
+    return done.returncode, figures(done.stdout)
+
+
+def logic_expect(case, wanted):
+    """Runs one stand-in and holds its figures to wanted, a function that returns what is wrong."""
+    def test():
+        code, got = logic_run(CASES / f"{case}.sv")
+        if code:
+            return False, f"script exited {code}"
+        wrong = wanted(got)
+        return not wrong, wrong or ", ".join(f"{name} = {value:g}" for name, value in got.items())
+    return test
+
+
+def logic_refused(source):
+    def test():
+        code, got = logic_run(source)
+        return code != 0 and "failures" not in got, f"script exited {code}" + (" and printed failures" if "failures" in got else "")
+    return test
+
+
+def unknown_outputs(count):
+    return lambda got: "" if got.get("unknown_outputs") == count else f"unknown_outputs = {got.get('unknown_outputs')}, expected {count}"
+
+
+def wrong_code(got):
+    # every calibration is 16 codes out, and neither end of the range is held
+    calibrations = got.get("calibrations", -1)
+    if got.get("code_failures") != calibrations or got.get("failures") != calibrations + 2 or got.get("unknown_outputs") != 0:
+        return f"code_failures {got.get('code_failures')}, failures {got.get('failures')} of {calibrations} calibrations"
+    return ""
+
+
+def code_plus_one(got):
+    # Sweep offsets sit 1/16 code from every boundary, outside the noise window of 1/20 code, so each
+    # is a failure; boundary runs may pass. Code 31 wraps to 0, so both ends fail as well.
+    if got.get("code_failures", 0) < LOGIC_SWEEP_POINTS or got.get("failures") != got.get("code_failures") + 2:
+        return f"code_failures {got.get('code_failures')}, failures {got.get('failures')}"
+    return ""
+
+
+def ready_early(got):
+    # the edge count from EN and the wait after HOLD fail once per calibration, the code never
+    calibrations = got.get("calibrations", -1)
+    if got.get("failures") != 2 * calibrations or got.get("code_failures") != 0:
+        return f"failures {got.get('failures')}, code_failures {got.get('code_failures')} of {calibrations} calibrations"
+    return ""
+
+
+def early_strobe(got):
+    # five misplaced strobes per calibration, and codes that OUT's settling makes wrong
+    calibrations = got.get("calibrations", -1)
+    if got.get("code_failures", 0) < 1 or got.get("failures", 0) < 5 * calibrations + got.get("code_failures", 0):
+        return f"failures {got.get('failures')}, code_failures {got.get('code_failures')} of {calibrations} calibrations"
+    return ""
+
+
+SCRIPTS.update({
+    "logic_boost_unreset": logic_expect("logic_boost_unreset", unknown_outputs(1)),
+    "logic_trim_unreset": logic_expect("logic_trim_unreset", unknown_outputs(5)),
+    "logic_wrong_code": logic_expect("logic_wrong_code", wrong_code),
+    "logic_code_plus_one": logic_expect("logic_code_plus_one", code_plus_one),
+    "logic_ready_early": logic_expect("logic_ready_early", ready_early),
+    "logic_early_strobe": logic_expect("logic_early_strobe", early_strobe),
+    "logic_stops_early": logic_refused(CASES / "logic_stops_early.sv"),
+    "logic_garbled": logic_refused(CASES / "logic_garbled.sv"),
+    "logic_missing": logic_refused(CASES / "logic_missing.sv"),
+})
+
+
 def main():
     known = sorted(path.stem for path in CASES.glob("*.sp"))
     unlisted = [case for case in known if case not in EXPECTED and case not in MUST_FAIL]

@@ -131,6 +131,33 @@ runs `signoff run` on each configuration in signoff/ (huldo.toml, the regulator;
 off. Until every part of the specification is built, the run ends in SIGNOFF OPEN, and
 signoff/pending lists each open item with its reason.
 
+## Calibration logic bench
+
+The command bench `logic` runs `bash benches/logic/run.sh`, which compiles rtl/huldo_cal.sv with
+two Icarus benches in benches/logic/ and prints their figures. It needs no netlist and takes under
+a second:
+
+    signoff sim signoff/huldo.toml logic --corner tt -j 1
+
+The self-checking bench drives the logic from a behavioural amplifier, trim DAC and comparator
+(huldo_cal_analog.sv). It has a gain of 200, 0.5 mV of input-referred step per code with code 16
+balanced, OUT settling with a 195 ns time constant (1.3 MOhm on 0.15 pF) and 1 mV rms of
+comparator noise from a fixed seed. Each code is held to a noiseless search on settled OUT, and a
+code one away passes only where the residue lies within five sigma of the noise. The cases are
+an offset sweep from -10 to +10 mV in eighths of a code, offsets on each code boundary, EN dropping
+on every clock edge of a calibration and rising again, and a second calibration after READY. The
+sequence of SHORT, HOLD, the comparator strobe, READY and BOOST_EN is checked in clock edges on
+every calibration. The reset test starts four copies of the logic with unknown registers and
+counts the output bits that are unknown at any clock or EN edge once EN has fallen.
+
+| Figure | Value | Counted over |
+|---|---|---|
+| failures | 0 | 25694 checks in 503 calibrations |
+| unknown_outputs | 0 | 428 looks at the 10 output bits |
+
+`HULDO_CAL_RTL=FILE bash benches/logic/run.sh` runs both on another copy of the logic, which is
+how tests/run_tests.py runs its stand-ins from tests/cases.
+
 ## Files
 
 | Folder | Contents |
