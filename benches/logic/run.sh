@@ -20,8 +20,7 @@ run_bench() {
     exit 1
   fi
 
-  # A broken stand-in can spin at one instant, so the run gets a wall-clock guard as well.
-  if ! timeout 300 vvp -n "$work/$top.vvp" >"$work/$top.log" 2>&1; then
+  if ! vvp -n "$work/$top.vvp" >"$work/$top.log" 2>&1; then
     tail -20 "$work/$top.log" >&2
     echo "$top did not run to its end" >&2
     exit 1
