@@ -406,3 +406,21 @@ In scratch sweeps of the core bench alone, the best size reached 45.4 dB at ss_c
 mirror 320/4), at 31 % less gm. Sizing alone does not reach 46 dB. Getting there would need more
 drain voltage on the pair at ss_cold, where a cascode has no room, so it is a change of
 structure for the design review. The output error rows that this gain serves are met.
+
+Logic flow
+----------
+
+OpenSTA refused ``set_timing_derate -early 0.95 -late 1.05`` with STA-0110 (only one of -early and
+-late), which stopped the flow at its first read of the SDC. The derate is now two commands.
+
+With only the default output delays, the hold check on cmp_en ran from its falling launch edge to
+a rising edge and showed 251 ns of slack, so it checked nothing. The real hazard is cmp_en moving
+while CLK is still high at the strobe gate, so the SDC adds a minimum output delay of 0 counted
+from the falling edge (0.35 ns of slack at the fast corner when it was added).
+
+The router's DRC report is empty when the block is clean, so an empty file cannot tell a clean run
+from a lost one. flow/reports.py counts the report's markers against the router's last count in its
+log. A run of the router stopped after its first pass gave 21 markers and a count of 21.
+
+The flow's folder is writable on this machine, so flow/run.sh runs make from its work folder with
+``-f``, which keeps every file the flow writes out of ``$FLOW_HOME``.

@@ -147,6 +147,96 @@ def schematic_garbled():
 SCRIPTS = {"schematic_known": schematic_known, "schematic_garbled": schematic_garbled}
 
 
+# Flow reports (flow/reports.py) on typed-out OpenSTA, router and antenna reports
+
+def flow_reports():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("flow_reports", ROOT / "flow/reports.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def flow_run(drc="flow_drc_three.rpt", route="flow_route_three.log", routed="flow_routed_known.log",
+             timing=("flow_slow_setup.rpt", "flow_fast_hold.rpt"), power="flow_power_known.rpt"):
+    done = subprocess.run([sys.executable, ROOT / "flow/reports.py", "--drc", CASES / drc, "--route-log", CASES / route,
+                           "--routed", CASES / routed, "--timing", *(CASES / name for name in timing), "--power", CASES / power],
+                          capture_output=True, text=True, timeout=60)
+    return done.returncode, figures(done.stdout), done.stderr.strip()
+
+
+def flow_known():
+    """Three router violations and two antenna nets give 5; the fast hold path is the worst slack."""
+    code, got, error = flow_run()
+    if code:
+        return False, error
+    expected = {"violations": 5, "route_drc": 3, "antenna_nets": 2, "worst_slack_ns": 0.2, "setup_slow_ns": 0.5,
+                "hold_slow_ns": 0.9, "setup_fast_ns": 3.0, "hold_fast_ns": 0.2, "cells": 112, "area_um2": 1181.1,
+                "current_ua": 1.5947}
+    wrong = [f"{name} = {got.get(name)}, expected {value}" for name, value in expected.items()
+             if name not in got or abs(got[name] - value) > 1e-3]
+    return not wrong, "; ".join(wrong) or "as expected"
+
+
+def flow_worst_orders():
+    """The worst is found whichever check and corner holds it, and in either order of the reports."""
+    reports = flow_reports()
+    try:
+        timed = {name: reports.timing(CASES / f"flow_{name}.rpt") for name in ["slow_setup", "slow_hold", "fast_hold", "fast_setup"]}
+    except reports.ReportError as error:
+        return False, str(error)
+    cases = [(("slow_setup", "fast_hold"), 0.2), (("fast_hold", "slow_setup"), 0.2), (("slow_hold", "fast_hold"), 0.1),
+             (("fast_hold", "slow_hold"), 0.1), (("slow_setup", "fast_setup"), -0.3), (("fast_setup", "slow_hold"), -0.3)]
+    wrong = [f"{pair} gave {reports.worst_slack([timed[name] for name in pair])['worst_slack_ns']}, expected {value}"
+             for pair, value in cases if abs(reports.worst_slack([timed[name] for name in pair])["worst_slack_ns"] - value) > 1e-4]
+    if timed["slow_setup"]["setup"] >= timed["slow_setup"]["hold"] or timed["slow_hold"]["hold"] >= timed["slow_hold"]["setup"]:
+        wrong.append("setup and hold read swapped")
+    return not wrong, "; ".join(wrong) or "worst picked in every order"
+
+
+def flow_clean():
+    """A clean router report with a last count of 0 gives no violation."""
+    reports = flow_reports()
+    try:
+        count = reports.route_drc(CASES / "flow_drc_clean.rpt", CASES / "flow_route_clean.log")
+    except reports.ReportError as error:
+        return False, str(error)
+    return count == 0, f"{count} violations"
+
+
+def flow_refused():
+    """Missing, truncated, garbled or inconsistent reports stop the parse."""
+    reports = flow_reports()
+    attempts = {
+        "missing timing report": lambda: reports.timing(CASES / "flow_nothing.rpt"),
+        "garbled slack": lambda: reports.timing(CASES / "flow_timing_garbled.rpt"),
+        "no hold section": lambda: reports.timing(CASES / "flow_timing_truncated.rpt"),
+        "unconstrained endpoints": lambda: reports.timing(CASES / "flow_timing_unconstrained.rpt"),
+        "two slow corners": lambda: reports.worst_slack([reports.timing(CASES / "flow_slow_setup.rpt"), reports.timing(CASES / "flow_slow_hold.rpt")]),
+        "power parts against total": lambda: reports.power(CASES / "flow_power_garbled.rpt"),
+        "no power section": lambda: reports.power(CASES / "flow_power_missing.rpt"),
+        "router report against its log": lambda: reports.route_drc(CASES / "flow_drc_three.rpt", CASES / "flow_route_clean.log"),
+        "router log without a count": lambda: reports.route_drc(CASES / "flow_drc_clean.rpt", CASES / "flow_route_uncounted.log"),
+        "missing router report": lambda: reports.route_drc(CASES / "flow_nothing.rpt", CASES / "flow_route_clean.log"),
+        "antenna nets against pins": lambda: reports.routed(CASES / "flow_routed_garbled.log"),
+    }
+    accepted = []
+    for name, attempt in attempts.items():
+        try:
+            attempt()
+            accepted.append(name)
+        except reports.ReportError:
+            pass
+    code, got, _ = flow_run(timing=("flow_timing_garbled.rpt", "flow_fast_hold.rpt"))
+    if code == 0 or "worst_slack_ns" in got:
+        accepted.append("command with a garbled report")
+    return not accepted, "accepted: " + ", ".join(accepted) if accepted else f"{len(attempts) + 1} refused"
+
+
+SCRIPTS.update({"flow_known": flow_known, "flow_worst_orders": flow_worst_orders, "flow_clean": flow_clean,
+                "flow_refused": flow_refused})
+
+
 def main():
     known = sorted(path.stem for path in CASES.glob("*.sp"))
     unlisted = [case for case in known if case not in EXPECTED and case not in MUST_FAIL]

@@ -1,0 +1,8 @@
+# timing repair with the tree built
+
+set ::clock_tree_built 1
+read_sdc $::env(HULDO_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

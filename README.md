@@ -93,6 +93,50 @@ specification's ranges, the slope-loop margin and a 200-sample mismatch run) are
 doc/design_review.rst and doc/design_notes.rst; they were made on the schematic core and were not
 repeated on the extracted one.
 
+## Calibration logic on sky130hd
+
+The calibration logic (rtl/huldo_cal.sv) goes through the stock OpenROAD flow for sky130hd with
+`bash flow/run.sh`, which is also the `flow` bench. Yosys reads the SystemVerilog through its slang
+front end, and the flow places and routes the block in a 50 x 50 um core, repairing timing at the
+slow (ss, -40 C, 1.6 V) and fast (ff, 100 C, 1.95 V) Liberty together. The flow's own settings are
+in flow/config.mk and its constraints in flow/huldo_cal.sdc. OpenSTA then times the routed netlist
+with the parasitics that the flow extracts, one corner loaded at a time, with a 5 % derate early and
+late. Everything is written under build/flow/ (or the bench's run folder), never in the source tree.
+
+Figures from `signoff sim signoff/huldo.toml flow --corner tt -j 1`, repeated exactly by
+`bash flow/run.sh`:
+
+| Figure | Slow | Fast | Worst endpoint |
+|---|---|---|---|
+| Setup slack | 238.73 ns | 239.60 ns | cmp_en output |
+| Hold slack | 0.700 ns | 0.223 ns | enable_sync D |
+| Routing DRC and antenna violations | 0 | | |
+| Cells (taps and fillers left out) | 112 | | 98 after synthesis |
+| Cell area | 1181 um2 | | |
+| Flow run time | 90 s on 2 cores | | |
+
+The flow_routed and flow_slack rows are met with these figures. The worst setup path is cmp_en, which
+leaves on the falling edge and must settle within the half cycle before the strobe, less its 10 ns
+output budget. The worst hold path is the second stage of the enable synchroniser.
+
+| Port | Constraint | Reason |
+|---|---|---|
+| clk | 500 ns period | 2 MHz from the bench |
+| cmp | input delay 0 to 250 ns | the comparator decides within the 250 ns strobe (its decision row), and cannot change before the strobe's own edge |
+| en | bounded by one period, no removal check | asynchronous and resolved by the two-stage synchroniser; every other register holds its reset value until enable_sync rises |
+| outputs | output delay 0 to 10 ns, 10 fF | kit buffers on VIN into the analog blocks, which sample nothing |
+| cmp_en | also 0 ns from the falling edge | must not move before CLK has fallen at the strobe gate |
+
+Port delays count from the registers' mean clock arrival once the tree is built (the helper of the
+sign-off command), so the flow repairs timing after CTS with the SDC read again. Both corners use the
+one parasitic extraction that the flow makes, with nominal rules.
+
+The logic's current comes from OpenSTA's power report of the routed block at typical (tt, 25 C,
+1.8 V Liberty, the logic being supplied from VIN) with a 2 MHz clock and the data inputs at rest, which
+is the state after READY: 2.85 uW, so 1.58 uA. The no-load quiescent current at typical is then
+108.7 uA without the logic and 110.3 uA with it, against the specification's 120 uA. The higher
+activity during the 18 us of calibration was not estimated.
+
 ## Ports
 
 | Port | Direction | Value |
