@@ -422,3 +422,21 @@ Icarus and a conditional of strings
 Icarus 13 stopped elaborating the reset test with ``Data types string and bool of ternary do not
 match`` on a conditional that chose between ``$sformatf`` and string literals. The test names its
 outputs through a function with a case statement instead.
+
+Logic flow
+----------
+
+OpenSTA refused ``set_timing_derate -early 0.95 -late 1.05`` with STA-0110 (only one of -early and
+-late), which stopped the flow at its first read of the SDC. The derate is now two commands.
+
+With only the default output delays, the hold check on cmp_en ran from its falling launch edge to
+a rising edge and showed 251 ns of slack, so it checked nothing. The real hazard is cmp_en moving
+while CLK is still high at the strobe gate, so the SDC adds a minimum output delay of 0 counted
+from the falling edge (0.35 ns of slack at the fast corner when it was added).
+
+The router's DRC report is empty when the block is clean, so an empty file cannot tell a clean run
+from a lost one. flow/reports.py counts the report's markers against the router's last count in its
+log. A run of the router stopped after its first pass gave 21 markers and a count of 21.
+
+The flow's folder is writable on this machine, so flow/run.sh runs make from its work folder with
+``-f``, which keeps every file the flow writes out of ``$FLOW_HOME``.
