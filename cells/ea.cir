@@ -1,7 +1,9 @@
-* Error amplifier: lvt input pair, pfet_01v8 mirror load, NMOS tail from NB
+* Error amplifier: lvt input pair of self-cascodes, pfet_01v8 mirror load, NMOS tail from NB
 .subckt ea VIN VSS REF FB OUT DIODE TAIL NB
-XM1 DIODE FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=4 nf=8 $ input pair, FB side; L=4 sets the gain (ro), W/L=20 keeps it in weak inversion for gm near 100 uS, 320 um2 for about 0.3 mV offset sigma and low flicker noise, weak inversion at 7.5 uA
-XM2 OUT REF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=4 nf=8 $ input pair, REF side, same as XM1
+XM1 DIODE FB SPLIT_D VSS sky130_fd_pr__nfet_01v8_lvt W=320 L=0.5 nf=32 $ self-cascode top, FB side; W/L 32 times the lower device's, so the lower one works near triode and its drain stays still: 44 to 52 dB of gain where the plain 80/4 device gave 43.5 to 44.5, with no bias of its own
+XM1B SPLIT_D FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=4 nf=8 $ self-cascode bottom, FB side; W/L=20 keeps it in weak inversion for gm near 100 uS, 320 um2 for about 0.3 mV offset sigma and low flicker noise
+XM2 OUT REF SPLIT_O VSS sky130_fd_pr__nfet_01v8_lvt W=320 L=0.5 nf=32 $ self-cascode top, REF side, same as XM1
+XM2B SPLIT_O REF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=4 nf=8 $ self-cascode bottom, REF side, same as XM1B
 XM3 DIODE DIODE VIN VIN sky130_fd_pr__pfet_01v8 W=160 L=2 nf=8 $ mirror diode; L=2 for gain, wide for weak inversion so DIODE stays near 0.45 V at ss, -40 C, 1.6 V
 XM4 OUT DIODE VIN VIN sky130_fd_pr__pfet_01v8 W=160 L=2 nf=8 $ mirror output, same as XM3
 XM5 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 $ tail, one third of 15 uA; three units of the 8/2 bias diode, since 10 uA left supply rejection at 100 kHz near 24 dB

@@ -389,12 +389,12 @@ found that the REF-side input device sets 74 to 90 % of the conductance on OUT (
 ss_cold). The mirror sets 10 to 25 %, and the DAC and both reducers set under 2 %. Even with a
 perfect mirror the pair would give 44.5 dB at ss_cold, where OUT sits at 0.66 V for 1 mA and the
 device keeps only 0.34 V across it. In weak inversion that device's output conductance hardly
-falls with L: at ss_cold it reads 1.03 uS at 80/4 and 1.00 uS at 320/16, at the same W/L. The
-comment "L=4 sets the gain" on XM1 in cells/ea.cir overstates this.
+falls with L: at ss_cold it reads 1.03 uS at 80/4 and 1.00 uS at 320/16, at the same W/L.
 
-Two recorded attempts, each run with ``signoff sim ... --schematic`` at the three corners in a
+The first two attempts were run with ``signoff sim ... --schematic`` at the three corners in a
 helper's working copy that was not kept; neither change was committed, since both failed, so their
-figures can be made again only by editing cells/ea.cir as described:
+figures can be made again only by editing cells/ea.cir as described. The third is the committed
+design:
 
 1. Mirror 240/3 (eight fingers of 30/3), pair unchanged: 44.9 / 43.8 / 44.7 dB (tt / ss_cold /
    ff_hot). No-load phase margin fell 5 to 6 degrees. One of 20 mismatch samples at ss_cold
@@ -406,6 +406,22 @@ In scratch sweeps of the core bench alone, the best size reached 45.4 dB at ss_c
 mirror 320/4), at 31 % less gm. Sizing alone does not reach 46 dB. Getting there would need more
 drain voltage on the pair at ss_cold, where a cascode has no room, so it is a change of
 structure for the design review. The output error rows that this gain serves are met.
+
+3. Self-cascode pair, kept. Each input device became two lvt devices in series on the same gate:
+   the old 80/4 below, which keeps the pair's matching and noise, and a 320/0.5 above it, whose
+   W/L is 32 times larger. The lower device runs near triode with its drain held still by the
+   upper one, so it needs only tens of millivolts more headroom than a single device and no bias
+   line. The scratch sweep on the schematic core (``signoff sim signoff/huldo_core.toml core_gain
+   --schematic``, three corners) gave 42.6 dB at ss_cold for a 160/0.5 top, 36.5 dB for 160/0.25,
+   41.8 dB for 80/1, and 47.1 / 51.9 / 52.3 dB (ss_cold / tt / ff_hot) for 320/0.5. With the top
+   drawn as 32 fingers of 10/0.5 the committed schematic reads 46.99 / 51.82 / 52.32 dB and the
+   extracted core 51.82 dB at tt. On the schematic, in a scratch copy with the top at 8 fingers, the
+   trimmed error fell to 1.87 to 2.57 mV over the corners and to at most 3.07 mV over 20 mismatch
+   samples at each of tt, ss_cold and ff_hot, against 4.7 mV at tt and 7.1 mV at ff_hot before. The
+   cost is on the extracted core at ff_hot: no-load phase margin 53.6 degrees (56.7 before) and PSRR
+   25.65 dB at 1.6 V (25.86 before), from the upper devices' drain capacitance on OUT and DIODE.
+   These figures come from ``signoff sim`` runs of the loop and psrr benches at tt and ff_hot; the
+   CI run gives the rest.
 
 Logic bench end check fooled by a mid-range code
 ------------------------------------------------
@@ -440,3 +456,8 @@ log. A run of the router stopped after its first pass gave 21 markers and a coun
 
 The flow's folder is writable on this machine, so flow/run.sh runs make from its work folder with
 ``-f``, which keeps every file the flow writes out of ``$FLOW_HOME``.
+
+With the self-cascode pair, a run of the start-up bench on the extracted core at ff_hot with 20
+mismatch samples (``signoff sim signoff/huldo.toml startup --corner ff_hot --samples 20``) gave a
+trimmed error of 2.49 mV at the nominal die and 1.57 to 3.58 mV over the samples, where the
+schematic core had given 4.8 to 7.1 mV before, three samples over 6 mV.

@@ -345,15 +345,23 @@ proc place {name kind devices} {
 set x_left 0.0
 set y 0.0
 # Error amplifier. Pair units: 8 fingers of 10/4 a side (schematic 80/4, nf 8), ABBA four times, dummies at
-# the ends tied to VSS. Mirror units: 8 fingers of 20/2 a side (schematic 160/2, nf 8), same pattern.
+# the ends tied to VSS. Their self-cascode tops: 8 units of 4 fingers of 10/0.5 a side (schematic 320/0.5,
+# nf 32), same pattern in the row above. Mirror units: 8 fingers of 20/2 a side (schematic 160/2, nf 8).
 proc ea_rows {} {
     set pair {}
     lappend pair {DUM1 nfet_01v8_lvt 10 4 1 VSS VSS VSS}
     foreach u {A B B A A B B A A B B A A B B A} {
-        if {$u eq "A"} { lappend pair {M1 nfet_01v8_lvt 10 4 1 DIODE FB TAIL} } else { lappend pair {M2 nfet_01v8_lvt 10 4 1 OUT REF TAIL} }
+        if {$u eq "A"} { lappend pair {M1B nfet_01v8_lvt 10 4 1 SPLIT_D FB TAIL} } else { lappend pair {M2B nfet_01v8_lvt 10 4 1 SPLIT_O REF TAIL} }
     }
     lappend pair {DUM2 nfet_01v8_lvt 10 4 1 VSS VSS VSS}
     place ea_pair n $pair
+    set tops {}
+    lappend tops {DUM5 nfet_01v8_lvt 10 0.5 1 VSS VSS VSS}
+    foreach u {A B B A A B B A A B B A A B B A} {
+        if {$u eq "A"} { lappend tops {M1 nfet_01v8_lvt 40 0.5 4 DIODE FB SPLIT_D} } else { lappend tops {M2 nfet_01v8_lvt 40 0.5 4 OUT REF SPLIT_O} }
+    }
+    lappend tops {DUM6 nfet_01v8_lvt 10 0.5 1 VSS VSS VSS}
+    place ea_tops n $tops
     set tail {
         {M5 nfet_01v8_lvt 8 2 1 TAIL NB VSS}
         {M6 nfet_01v8_lvt 8 2 1 TAIL NB VSS}
