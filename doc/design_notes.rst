@@ -423,6 +423,11 @@ structure for the design review. The output error rows that this gain serves are
    These figures come from ``signoff sim`` runs of the loop and psrr benches at tt and ff_hot; the
    CI run gives the rest.
 
+With the self-cascode pair, a run of the start-up bench on the extracted core at ff_hot with 20
+mismatch samples (``signoff sim signoff/huldo.toml startup --corner ff_hot --samples 20``) gave a
+trimmed error of 2.49 mV at the nominal die and 1.57 to 3.58 mV over the samples, where the
+schematic core had given 4.8 to 7.1 mV before, three samples over 6 mV.
+
 Logic bench end check fooled by a mid-range code
 ------------------------------------------------
 
@@ -456,8 +461,3 @@ log. A run of the router stopped after its first pass gave 21 markers and a coun
 
 The flow's folder is writable on this machine, so flow/run.sh runs make from its work folder with
 ``-f``, which keeps every file the flow writes out of ``$FLOW_HOME``.
-
-With the self-cascode pair, a run of the start-up bench on the extracted core at ff_hot with 20
-mismatch samples (``signoff sim signoff/huldo.toml startup --corner ff_hot --samples 20``) gave a
-trimmed error of 2.49 mV at the nominal die and 1.57 to 3.58 mV over the samples, where the
-schematic core had given 4.8 to 7.1 mV before, three samples over 6 mV.
