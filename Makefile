@@ -89,7 +89,7 @@ CROSSINGS := ss_cold,ss_cold_passives_low,ss_hot_1v6,ff_hot_1v6,ff_hot_passives_
 BLOCK_BENCHES := comparator fbswitch leakage reducer cosim
 REGULATOR_BENCHES := untrimmed load_step loop psrr noise startup
 
-.PHONY: review-runs review-crossings review-margins review-mismatch
+.PHONY: review-runs review-crossings review-margins review-mismatch trim-record
 review-runs: all
 	signoff sim signoff/huldo.toml reducer comparator fbswitch --corner $(CORNERS) -j 3
 	signoff sim signoff/huldo.toml startup_gap startup_late --corner tt -j 2
@@ -102,3 +102,12 @@ review-margins: all
 
 review-mismatch: all
 	signoff sim signoff/huldo.toml untrimmed startup --corner tt --samples 200 -j 6
+
+# Trim over 10,000 dies on the logic bench's behavioural amplifier and comparator: at the offset sigma of
+# the 200-sample transistor run (0.66 mV at the input) and at four times it, to reach the range's ends
+TRIM_RECORD := build/logic_record/huldo_cal_trim_record.vvp
+trim-record: rtl/huldo_cal.sv benches/logic/huldo_cal_analog.sv benches/logic/huldo_cal_trim_record.sv
+	@mkdir -p build/logic_record
+	iverilog -g2012 -o $(TRIM_RECORD) -s huldo_cal_trim_record $^
+	vvp -n $(TRIM_RECORD) +sigma_mv=0.66 +dies=10000 +seed=7 | tee build/logic_record/sigma_0p66.log
+	vvp -n $(TRIM_RECORD) +sigma_mv=2.64 +dies=10000 +seed=8 | tee build/logic_record/sigma_2p64.log

@@ -461,3 +461,34 @@ log. A run of the router stopped after its first pass gave 21 markers and a coun
 
 The flow's folder is writable on this machine, so flow/run.sh runs make from its work folder with
 ``-f``, which keeps every file the flow writes out of ``$FLOW_HOME``.
+
+Trim over many dies
+-------------------
+
+The 200-sample transistor run takes about an hour, so the spread of codes over many more dies
+comes from the logic bench's behavioural amplifier and comparator (gain 200, 0.5 mV per code at
+the input, OUT settling in 195 ns, 1 mV rms of comparator noise) with the real RTL.
+``make trim-record`` calibrates 10,000 dies, each with a seeded normal offset at the input. It was
+run on 2026-12-24; it takes about 4 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input offset sigma
+     - Codes
+     - At code 0 or 31
+     - Residue at VOUT, worst and rms
+     - Residue over one step (0.67 mV)
+   * - 0.66 mV (the 200-sample run's untrimmed sigma of 0.88 mV at VOUT)
+     - 10 to 21
+     - 0
+     - 0.68 mV, 0.39 mV
+     - 42, all within the comparator noise
+   * - 2.64 mV (four times)
+     - 0 to 31
+     - 46
+     - 5.15 mV, 0.40 mV
+     - 55, the dies beyond the range
+
+The residue is one-sided (the search keeps the highest code that leaves OUT above DIODE), which
+is the trim_residue row of signoff/pending. No die was left without READY.
