@@ -10,7 +10,7 @@ CELLS := $(CORE_PARTS) $(LEAVES)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all netlists schematics check-schematics logic layout layout-plot clean
-all: netlists logic layout
+all: netlists logic layout model
 
 # every cell, so that block benches can include a core part on its own
 netlists: $(CELLS:%=build/%.spice)
@@ -79,3 +79,14 @@ review-margins: all
 
 review-mismatch: all
 	signoff sim signoff/huldo.toml untrimmed startup --corner tt --samples 200 -j 6
+
+# Loop model: the Verilog-A source compiled for ngspice, and its records too long for CI
+.PHONY: model model-records
+model: build/huldo_loop.osdi
+
+build/huldo_loop.osdi: model/huldo_loop.va
+	@mkdir -p build
+	openvaf $< -o $@
+
+model-records: all
+	python3 model/records.py build/model-records

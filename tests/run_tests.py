@@ -8,6 +8,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 
@@ -145,6 +147,136 @@ def schematic_garbled():
 
 
 SCRIPTS = {"schematic_known": schematic_known, "schematic_garbled": schematic_garbled}
+
+
+# Loop model fit (model/fit.py): known answers on synthetic data, and inputs that must be refused
+
+def load_fit():
+    sys.path.insert(0, str(ROOT / "model"))
+    import fit
+    return fit
+
+
+def close(got, want, tolerance):
+    return abs(got - want) <= tolerance * abs(want)
+
+
+def model_reading():
+    fit = load_fit()
+    found = fit.figures("undershoot_mv = 1.5e+02\nnoise\nsettle_us = 9.3e-01\n")
+    if found != {"undershoot_mv": 150.0, "settle_us": 0.93}:
+        return False, f"figures read {found}"
+    for case, columns in [("model_table_garbled.txt", 2), ("model_frame_known.txt", 3), ("model_missing.txt", 2)]:
+        try:
+            fit.read_table(CASES / case, columns)
+            return False, f"{case} was accepted"
+        except fit.FitError:
+            pass
+    return True, "figures read, garbled, short and missing tables refused"
+
+
+def model_pass_law():
+    fit = load_fit()
+    ut = 0.02587
+    law = {"ispec": 0.012, "vth": 0.9, "n_pass": 1.1, "dibl": 0.1, "lambda": 0.2, "alpha": 0.8}
+    vsg, vsd = [array.ravel() for array in np.meshgrid(np.arange(0.4, 1.4, 0.01), [0.4, 0.6, 0.8])]
+    got, error = fit.fit_pass_law(vsg, vsd, fit.pass_current(law, vsg, vsd, ut), ut)
+    wrong = [key for key in law if not close(got[key], law[key], 0.02)]
+    return not wrong and error < 1e-3, f"law recovered within 2 %" if not wrong else f"{wrong[0]} = {got[wrong[0]]:.4g}"
+
+
+def model_admittance():
+    fit = load_fit()
+    frequency = 10 ** np.arange(4, 9.01, 0.1)
+    s = 2j * np.pi * frequency
+    cgs, cgd, cc, rz = 1.6e-12, 0.6e-12, 7.2e-12, 10.4e3
+    branch = s * cc / (1 + s * rz * cc)
+    got = fit.fit_admittance(frequency, s * (cgs + cgd) + branch, -0.015 + s * cgd + branch)
+    want = {"cgs": cgs, "cgd": cgd, "cc": cc, "rz": rz}
+    wrong = [key for key in want if not close(got[key], want[key], 0.03)]
+    return not wrong, "capacitances and Rz within 3 %" if not wrong else f"{wrong[0]} = {got[wrong[0]]:.4g}"
+
+
+def model_amplifier():
+    fit = load_fit()
+    ut = 0.02587
+    fb = np.arange(0.85, 0.951, 0.002)
+    current = 15e-6 * np.tanh((fb - 0.9 - 0.002) / (2 * 1.9 * ut))
+    got, _ = fit.fit_amplifier(fb, current, 0.9, ut)
+    if not (close(got["itail"], 15e-6, 0.01) and close(got["n_pair"], 1.9, 0.01) and abs(got["offset"] - 0.002) < 1e-4):
+        return False, f"amplifier fit gave {got}"
+    try:
+        fit.fit_amplifier(fb, -current, 0.9, ut)
+        return False, "an inverted amplifier was fitted"
+    except fit.FitError:
+        pass
+    frequency = 10 ** np.arange(4, 9.01, 0.05)
+    s = 2j * np.pi * frequency
+    got = fit.fit_amplifier_ac(frequency, 150e-6 / (1 + s * 16e-9), -(0.9e-6 + s * 0.5e-12))
+    want = {"gm": 150e-6, "tau_amp": 16e-9, "gout": 0.9e-6, "cout": 0.5e-12}
+    wrong = [key for key in want if not close(got[key], want[key], 0.02)]
+    if wrong:
+        return False, f"{wrong[0]} = {got[wrong[0]]:.4g}"
+    try:
+        fit.fit_amplifier_ac(frequency, -150e-6 / (1 + s * 16e-9), -(0.9e-6 + s * 0.5e-12))
+        return False, "a negative transconductance was accepted"
+    except fit.FitError:
+        return True, "transfer and admittance recovered, inverted amplifier refused"
+
+
+def model_reducer():
+    fit = load_fit()
+    params = {"gain": 25e-6, "threshold": 0.7, "limit": 80e-6, "tau": 16e-9, "half": 0.8e-3, "power": 2.0}
+    time_points = np.arange(0, 300e-9, 0.5e-9)
+    cases = []
+    for slope, load in [(1, 80e-6), (4, 80e-6), (15, 80e-6), (4, 1e-3)]:
+        ramp = np.where((time_points >= 20e-9) & (time_points < 20e-9 + 0.2 / slope * 1e-6), slope, 0.0)
+        cases.append((time_points, ramp, load, fit.reducer_response(params, time_points, ramp, load)))
+    got, error = fit.fit_reducer(cases)
+    wrong = [key for key in ["tau"] if not close(got[key], params[key], 0.05)]
+    if error > 0.01:
+        return False, f"the fitted boost misses the known one by {100 * error:.2f} % of its peak"
+    late = fit.reducer_response(params, time_points, cases[1][1], 80e-6)
+    if np.argmax(late) * 0.5e-9 < 30e-9:
+        return False, "the boost peaks before its lag"
+    return not wrong, "boost within 1 % of its peak, lag within 5 %" if not wrong else f"{wrong[0]} = {got[wrong[0]]:.4g}"
+
+
+def model_noise():
+    fit = load_fit()
+    frequency = 10 ** np.arange(2, 4.5, 0.05)
+    density = np.sqrt(4e-16 + 1.3e-12 / frequency)
+    got = fit.fit_noise(frequency, density, 0.75)
+    if not (close(got["noise_white"], 4e-16 * 0.5625, 0.01) and close(got["noise_flicker"], 1.3e-12 * 0.5625, 0.01)):
+        return False, f"noise fit gave {got}"
+    total = fit.band_noise(4e-16, 1.3e-12, 100, 100e3)
+    return close(total, 6.996e-6, 0.002), f"band noise {total * 1e6:.3f} uVrms"
+
+
+def model_frame():
+    fit = load_fit()
+    frame = {"line": 10e-6, "width": 5e-6, "lead": 5e-6, "lines": 3}
+    table = fit.read_table(CASES / "model_frame_known.txt", 2)
+    got = fit.frame_figures(table[:, 0], table[:, 1], frame)
+    want = {"frame_droop_mv": 70.0, "frame_overshoot_mv": 45.0, "frame_settle_us": 1.5}
+    wrong = [key for key in want if not close(got[key], want[key], 0.01)]
+    if wrong:
+        return False, f"{wrong[0]} = {got[wrong[0]]:.4g}"
+    reversed_frame = fit.frame_figures(table[:, 0], 2.4 - table[:, 1], frame)
+    # the same frame upside down rises while loaded, which is no droop and no overshoot
+    if reversed_frame["frame_droop_mv"] > 0.01 or reversed_frame["frame_overshoot_mv"] > 0.01:
+        return False, f"mirrored frame gave {reversed_frame}"
+    short = fit.read_table(CASES / "model_frame_short.txt", 2)
+    try:
+        fit.frame_figures(short[:, 0], short[:, 1], frame)
+        return False, "a frame missing its last lines was measured"
+    except fit.FitError:
+        return True, "worst droop, overshoot and settling of three unequal lines, mirrored frame gives none, short frame refused"
+
+
+SCRIPTS.update({"model_reading": model_reading, "model_pass_law": model_pass_law, "model_admittance": model_admittance,
+                "model_amplifier": model_amplifier, "model_reducer": model_reducer, "model_noise": model_noise,
+                "model_frame": model_frame})
 
 
 def main():

@@ -1,0 +1,506 @@
+#!/usr/bin/env python3
+"""Fits the HULDO loop model from block benches at one corner and compares its load step with the transistors'."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+STANDARD_CELLS = ["buf_1", "buf_2", "inv_1", "inv_2", "and2_1"]
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+
+# readout frame: a column-parallel line of 10 us with the column load on for 5 us
+FRAME = {"line": 10e-6, "width": 5e-6, "lead": 5e-6, "lines": 64}
+SETTLE_BAND = 6e-3
+
+
+class FitError(Exception):
+    pass
+
+
+# Reading ngspice output
+
+def figures(text):
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise FitError(f"figure {name} is not a number: {value}")
+    return found
+
+
+def read_table(path, columns):
+    """Columns of a wrdata file with vector names, checked for count and finite values."""
+    path = Path(path)
+    if not path.exists():
+        raise FitError(f"{path.name} was not written")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise FitError(f"{path.name} holds a value that is not a number")
+    if data.ndim != 2 or len(data) < 3 or data.shape[1] != len(names) or len(names) != columns:
+        raise FitError(f"{path.name} has {len(data)} rows of {len(names)} columns, expected {columns} columns")
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path.name} holds values that are not finite")
+    return data
+
+
+def complex_columns(data):
+    """Frequency and complex vectors of an AC wrdata table (real and imaginary parts side by side)."""
+    frequency = data[:, 0]
+    return frequency, [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range((data.shape[1] - 1) // 2)]
+
+
+# Least squares
+
+def levenberg_marquardt(residual, start, lower, upper, iterations=200):
+    """Bounded Levenberg-Marquardt on parameters scaled to their start values."""
+    start = np.asarray(start, float)
+    scale = np.where(start != 0, np.abs(start), 1.0)
+    lower = np.asarray(lower, float) / scale
+    upper = np.asarray(upper, float) / scale
+    x = start / scale
+
+    def cost(point):
+        value = residual(point * scale)
+        return value, float(value @ value)
+
+    value, total = cost(x)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((len(value), len(x)))
+        for k in range(len(x)):
+            step = 1e-6 * max(1.0, abs(x[k]))
+            moved = x.copy()
+            moved[k] += step
+            jacobian[:, k] = (residual(moved * scale) - value) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ value
+        improved = False
+        for _ in range(30):
+            change = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            trial = np.clip(x + change, lower, upper)
+            trial_value, trial_total = cost(trial)
+            if trial_total < total:
+                improved = True
+                shrink = (total - trial_total) / max(total, 1e-300)
+                x, value, total = trial, trial_value, trial_total
+                damping = max(damping / 3, 1e-9)
+                break
+            damping *= 4
+        if not improved or shrink < 1e-10:
+            break
+    return x * scale, math.sqrt(total / len(value))
+
+
+def check_bounds(name, values, bounds):
+    for key, (low, high) in bounds.items():
+        value = values[key]
+        span = high - low
+        if not (low + 1e-6 * span < value < high - 1e-6 * span):
+            raise FitError(f"{name}: {key} = {value:.4g} is at or outside its bounds [{low:.4g}, {high:.4g}]")
+
+
+def fit(name, residual, bounds, start):
+    keys = list(bounds)
+    solution, error = levenberg_marquardt(residual, [start[key] for key in keys],
+                                          [bounds[key][0] for key in keys], [bounds[key][1] for key in keys])
+    values = dict(zip(keys, solution))
+    check_bounds(name, values, bounds)
+    return values, error
+
+
+# Pass device
+
+def softplus(x):
+    return np.where(x > 40, x, np.log1p(np.exp(np.minimum(x, 40))))
+
+
+def pass_current(law, vsg, vsd, ut):
+    """The model's pass-device law (huldo_loop.va, pass device)."""
+    shifted = vsg - law["vth"] + law["dibl"] * vsd
+    inversion = softplus(shifted / (2 * law["n_pass"] * ut))
+    return law["ispec"] * inversion ** law["alpha"] * (1 + law["lambda"] * vsd)
+
+
+PASS_BOUNDS = {"ispec": (1e-7, 10.0), "vth": (0.1, 1.5), "n_pass": (0.8, 3.0), "dibl": (0.0, 0.5),
+               "lambda": (-1.0, 5.0), "alpha": (0.5, 3.0)}
+
+
+def fit_pass_law(vsg, vsd, current, ut):
+    """Relative error from 20 uA to 30 mA, where the regulator works."""
+    used = (current > 20e-6) & (current < 30e-3)
+    if used.sum() < 20:
+        raise FitError("the pass device sweep holds too few points between 20 uA and 30 mA")
+    vsg, vsd, current = vsg[used], vsd[used], current[used]
+
+    def residual(point):
+        law = dict(zip(PASS_BOUNDS, point))
+        return np.log(np.maximum(pass_current(law, vsg, vsd, ut), 1e-15) / current)
+
+    # a few starting thresholds, since the corners move it by 0.3 V and one start can settle on a bound
+    best = None
+    for threshold in [0.5, 0.7, 0.9, 1.1]:
+        start = {"ispec": 1e-2, "vth": threshold, "n_pass": 1.2, "dibl": 0.05, "lambda": 0.2, "alpha": 1.0}
+        try:
+            values, error = fit("pass device law", residual, PASS_BOUNDS, start)
+        except FitError as failure:
+            last = failure
+            continue
+        if best is None or error < best[1]:
+            best = (values, error)
+    if best is None:
+        raise last
+    return best
+
+
+def fit_admittance(frequency, gate, drain):
+    """Gate and drain admittance of the pass cell with VIN and VOUT held: Cgs, Cgd, the Miller capacitor and Rz.
+    The Miller branch is a capacitor at low frequency and its resistor far above the zero, so the capacitances
+    are read at the ends of the sweep and the resistor from the real part at the top decade."""
+    omega = 2 * np.pi * frequency
+    low = (frequency >= 5e3) & (frequency <= 30e3)
+    high = (frequency >= 50e6) & (frequency <= 200e6)
+    if low.sum() < 2 or high.sum() < 2:
+        raise FitError("the pass cell's AC sweep does not reach 10 kHz and 100 MHz")
+    through_low = np.median(drain[low].imag / omega[low])
+    through_high = np.median(drain[high].imag / omega[high])
+    total_high = np.median(gate[high].imag / omega[high])
+    resistance = 1 / np.median(gate[high].real)
+    values = {"cgd": through_high, "cc": through_low - through_high, "cgs": total_high - through_high, "rz": resistance}
+    bounds = {"cgd": (1e-15, 5e-12), "cc": (1e-12, 30e-12), "cgs": (1e-15, 10e-12), "rz": (100.0, 100e3)}
+    check_bounds("pass cell admittance", values, bounds)
+    return values
+
+
+# Error amplifier
+
+AMP_BOUNDS = {"itail": (1e-6, 100e-6), "n_pair": (0.8, 4.0), "offset": (-0.03, 0.03)}
+
+
+def fit_amplifier(fb, out_current, reference, ut):
+    """Output current into OUT against FB, OUT held: a tanh of the pair with its tail and offset."""
+    def residual(point):
+        itail, n_pair, offset = point
+        return (itail * np.tanh((fb - reference - offset) / (2 * n_pair * ut)) - out_current) / 1e-6
+
+    start = {"itail": float(np.max(np.abs(out_current))) * 1.5, "n_pair": 1.4, "offset": 0.0}
+    return fit("amplifier transfer", residual, AMP_BOUNDS, start)
+
+
+def fit_amplifier_ac(frequency, transconductance, output):
+    """gm and its lag from the transconductance, output conductance and capacitance from the output admittance.
+    The lag is one pole read from the phase between 1 and 5 MHz, near the loop's crossover."""
+    omega = 2 * np.pi * frequency
+    flat = (frequency >= 5e3) & (frequency <= 30e3)
+    band = (frequency >= 1e6) & (frequency <= 5e6)
+    cap_band = (frequency >= 50e3) & (frequency <= 500e3)
+    if flat.sum() < 2 or band.sum() < 2 or cap_band.sum() < 2:
+        raise FitError("the amplifier's AC sweep does not cover 10 kHz to 5 MHz")
+    gm = np.median(transconductance[flat].real)
+    if gm <= 0:
+        raise FitError(f"the amplifier's transconductance is {gm:.3g} S, so the sense is wrong")
+    ratio = transconductance[band] / gm
+    tau = np.median(-ratio.imag / ratio.real / omega[band])
+    # i(Vhold) flows into the source, so the core's own admittance is its negative
+    gout = -np.median(output[flat].real)
+    cout = -np.median(output[cap_band].imag / omega[cap_band])
+    values = {"gm": gm, "tau_amp": tau, "gout": gout, "cout": cout}
+    bounds = {"gm": (1e-6, 10e-3), "tau_amp": (0.1e-9, 1e-6), "gout": (1e-9, 1e-4), "cout": (1e-15, 10e-12)}
+    check_bounds("amplifier AC", values, bounds)
+    return values
+
+
+# Spike reducers
+
+LAGS = 4
+REDUCER_BOUNDS = {"gain": (0.1e-6, 1e-3), "threshold": (0.0, 5.0), "limit": (1e-6, 1e-3), "tau": (0.2e-9, 200e-9),
+                  "half": (1e-6, 20e-3), "power": (0.3, 12.0)}
+KNEE = 0.05
+
+
+def reducer_response(params, time_points, slope, load):
+    """The model's boost (huldo_loop.va, spike reducers) for a slope in V/us, by exact steps of the lag chain."""
+    states = np.zeros(LAGS)
+    each = params["tau"] / LAGS
+    output = np.zeros(len(time_points))
+    for k in range(1, len(time_points)):
+        step = time_points[k] - time_points[k - 1]
+        decay = math.exp(-step / each)
+        driving = slope[k - 1]
+        for stage in range(LAGS):
+            previous = states[stage]
+            states[stage] = driving + (previous - driving) * decay
+            driving = 0.5 * (previous + states[stage])
+        drive = params["gain"] * KNEE * softplus((states[-1] - params["threshold"]) / KNEE)
+        share = 1 / (1 + (max(load, 1e-9) / params["half"]) ** params["power"])
+        output[k] = params["limit"] * math.tanh(drive / params["limit"]) * share
+    return output
+
+
+def fit_reducer(cases):
+    """cases: (time, slope in V/us, pass current, measured boost) for each ramp; the fit runs on a 0.5 ns grid."""
+    grids = []
+    for time_points, slope, load, boost in cases:
+        grid = np.arange(time_points[0], time_points[-1], 0.5e-9)
+        grids.append((grid, np.interp(grid, time_points, slope), load, np.interp(grid, time_points, boost)))
+    peak = max(float(np.max(boost)) for *_, boost in grids)
+
+    def residual(point):
+        params = dict(zip(REDUCER_BOUNDS, point))
+        return np.concatenate([(reducer_response(params, grid, slope, load) - boost) / peak
+                               for grid, slope, load, boost in grids])
+
+    start = {"gain": peak / 3, "threshold": 0.5, "limit": peak * 1.2, "tau": 10e-9, "half": 0.5e-3, "power": 1.5}
+    return fit("reducer boost", residual, REDUCER_BOUNDS, start)
+
+
+# Noise
+
+def fit_noise(frequency, density, ratio):
+    """Output density (V/rtHz) as white plus flicker below the crossover, referred to the amplifier input."""
+    power = density ** 2
+    matrix = np.column_stack([np.ones_like(frequency), 1 / frequency]) / power[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones_like(frequency), rcond=None)
+    if white <= 0 or flicker < 0:
+        raise FitError(f"the noise density gives white {white:.3g} and flicker {flicker:.3g} V2/Hz")
+    return {"noise_white": white * ratio ** 2, "noise_flicker": flicker * ratio ** 2}
+
+
+def band_noise(white, flicker, low, high):
+    return math.sqrt(white * (high - low) + flicker * math.log(high / low))
+
+
+# Readout frame
+
+def frame_edges(frame):
+    rises = [frame["lead"] + k * frame["line"] for k in range(frame["lines"])]
+    return rises, [rise + frame["width"] for rise in rises]
+
+
+def settle_time(time_points, out, start, stop, band):
+    """Time from start until out stays within band of its level 0.1 us before stop."""
+    final = np.interp(stop - 0.1e-6, time_points, out)
+    window = (time_points >= start) & (time_points <= stop - 0.1e-6)
+    outside = np.nonzero(window & (np.abs(out - final) > band))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    return time_points[min(last + 1, len(time_points) - 1)] - start
+
+
+def frame_figures(time_points, out, frame):
+    """Worst droop, overshoot and settling over the frame's line pulses, each read like the load step."""
+    rises, falls = frame_edges(frame)
+    end = frame["lead"] + frame["lines"] * frame["line"]
+    if time_points[0] > rises[0] - 0.1e-6 or time_points[-1] < end * (1 - 1e-9):
+        raise FitError("the frame waveform does not cover every line")
+    droop = overshoot = settle = -1.0
+    for rise, fall, following in zip(rises, falls, rises[1:] + [end]):
+        before_rise = np.interp(rise - 0.1e-6, time_points, out)
+        before_fall = np.interp(fall - 0.1e-6, time_points, out)
+        on = (time_points >= rise) & (time_points <= fall)
+        off = (time_points >= fall) & (time_points <= following)
+        droop = max(droop, before_rise - out[on].min())
+        overshoot = max(overshoot, out[off].max() - before_fall)
+        settle = max(settle, settle_time(time_points, out, rise, fall, SETTLE_BAND),
+                     settle_time(time_points, out, fall, following, SETTLE_BAND))
+    return {"frame_droop_mv": 1e3 * droop, "frame_overshoot_mv": 1e3 * overshoot, "frame_settle_us": 1e6 * settle}
+
+
+# Simulation
+
+class Corner:
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        except (KeyError, ValueError) as missing:
+            raise FitError(f"the corner's environment is incomplete: {missing}")
+        self.ut = BOLTZMANN_OVER_CHARGE * (self.temp + 273.15)
+        self.cells = self.folder / "model_cells.spice"
+        self.runs = 0
+
+    def prepare(self, osdi):
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        library = kit.read_text()
+        parts = [self.netlist.read_text()]
+        for cell in STANDARD_CELLS:
+            found = re.search(rf"(?ms)^\.subckt sky130_fd_sc_hd__{cell} .*?^\.ends", library)
+            if not found:
+                raise FitError(f"sky130_fd_sc_hd__{cell} is not in {kit}")
+            parts.append(found.group(0))
+        self.cells.write_text("\n".join(parts) + "\n")
+        (self.folder / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+            f"osdi {osdi}\n")
+
+    def run(self, bench, params=None, model=None, transistors=True):
+        lines = [f"* HULDO model fit, {bench} at {self.name}", f".include {self.header}"]
+        if transistors:
+            lines.append(f".include {self.cells}")
+        else:
+            lines.append(f".param vdd={self.vdd}")
+        lines += [f".param {key}={value:.9g}" for key, value in (params or {}).items()]
+        if model:
+            lines.append(model)
+        lines += [f".include {ROOT / 'benches' / ('model_' + bench + '.sp')}", ".end", ""]
+        deck = self.folder / f"model_{bench}.sp"
+        deck.write_text("\n".join(lines))
+        started = time.time()
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True, timeout=900)
+        text = done.stdout + done.stderr
+        (self.folder / f"model_{bench}.log").write_text(text)
+        self.runs += time.time() - started
+        errors = [line for line in text.split("\n")
+                  if re.match(r"\s*(Error|ERROR)\b", line) or "out of bounds" in line or "failed!" in line]
+        if done.returncode or errors:
+            raise FitError(f"ngspice failed on {bench}: {errors[0] if errors else 'exit ' + str(done.returncode)}")
+        return text
+
+
+def model_card(values):
+    return ".model huldo_loop_fitted huldo_loop\n" + "\n".join(f"+ {key}={value:.6g}" for key, value in values.items())
+
+
+def main():
+    started = time.time()
+    corner = Corner()
+    osdi = ROOT / "build/huldo_loop.osdi"
+    if not osdi.exists():
+        raise FitError(f"{osdi} is missing: run make model")
+    corner.prepare(osdi)
+    folder = corner.folder
+    model = {}
+
+    # pass device and divider
+    text = corner.run("pass")
+    found = figures(text)
+    for name in ["gate_idle", "gate_mid", "gate_full", "divider_resistance", "divider_ratio"]:
+        if name not in found:
+            raise FitError(f"the pass bench printed no {name}")
+    sweep = read_table(folder / "pass_iv.txt", 4)
+    law, law_error = fit_pass_law(sweep[:, 1], sweep[:, 2], sweep[:, 3], corner.ut)
+    model.update(law)
+    gates = {level: found[f"gate_{level}"] for level in ["idle", "mid", "full"]}
+    caps = []
+    for level in gates:
+        frequency, (gate, drain) = complex_columns(read_table(folder / f"pass_ac_{level}.txt", 5))
+        caps.append(fit_admittance(frequency, gate, drain))
+    # Cgs and Cgd at the 1 mA point, between idle and full load
+    model.update(caps[1])
+    model["rdiv"] = found["divider_resistance"]
+    model["ratio"] = found["divider_ratio"]
+
+    # error amplifier
+    corner.run("amp", {"out_hold": gates["mid"]})
+    sweep = read_table(folder / "amp_dc.txt", 3)
+    amplifier, amplifier_error = fit_amplifier(sweep[:, 1], sweep[:, 2], 0.9, corner.ut)
+    frequency, (transconductance,) = complex_columns(read_table(folder / "amp_gm.txt", 3))
+    _, (output,) = complex_columns(read_table(folder / "amp_out.txt", 3))
+    dynamic = fit_amplifier_ac(frequency, transconductance, output)
+    model.update({"itail": amplifier["itail"], "n_pair": amplifier["n_pair"], "offset": amplifier["offset"],
+                  "gout": dynamic["gout"], "out_rest": gates["mid"], "cout": dynamic["cout"], "tau_amp": dynamic["tau_amp"]})
+
+    # spike reducers
+    corner.run("reducer", {f"gate_{level}": gate for level, gate in gates.items()})
+    table = read_table(folder / "reducer_out.txt", 10)
+    time_points = table[:, 0]
+    rest = np.searchsorted(time_points, 0.19e-6)
+    ramp = (time_points > 0.21e-6) & (time_points < 0.39e-6)
+    # both coupling capacitors hang on the sense input, which ramps at 1 V/us in the first case
+    model["csense"] = abs(float(np.median(table[ramp, 1]))) / 1e6
+    def slope_of(value):
+        end = 0.2e-6 + 0.2 / abs(value) * 1e-6
+        return np.where((time_points >= 0.2e-6) & (time_points < end), value, 0.0)
+    levels = {"idle": gates["idle"], "mid": gates["mid"], "full": gates["full"]}
+    loads = {level: float(pass_current(law, corner.vdd - gate, corner.vdd - 1.2, corner.ut)) for level, gate in levels.items()}
+    falls = [(2, -1, "idle"), (3, -4, "idle"), (4, -15, "idle"), (5, -4, "mid"), (6, -4, "full")]
+    cases = [(time_points, -slope_of(value), loads[level], -(table[:, column] - table[rest, column]))
+             for column, value, level in falls]
+    under, under_error = fit_reducer(cases)
+    model.update({f"under_{key}": value for key, value in under.items()})
+    rises = [(7, 1), (8, 4), (9, 15)]
+    over_boost = [table[:, column] - table[rest, column] for column, _ in rises]
+    over_peak = max(float(np.max(boost)) for boost in over_boost)
+    if over_peak < 1e-6:
+        # the overshoot reducer gives no current worth a fit, so the model carries none
+        model.update({"over_gain": 0.0, "over_limit": 1e-6})
+        over_error = 0.0
+    else:
+        cases = [(time_points, slope_of(value), loads["full"], boost) for (_, value), boost in zip(rises, over_boost)]
+        over, over_error = fit_reducer(cases)
+        model.update({f"over_{key}": value for key, value in over.items()})
+
+    # noise at 10 mA
+    text = corner.run("noise")
+    transistor_noise = figures(text).get("noise_uvrms")
+    if transistor_noise is None:
+        raise FitError("the noise bench printed no noise_uvrms")
+    density = read_table(folder / "noise_density.txt", 2)
+    band = (density[:, 0] >= 100) & (density[:, 0] <= 30e3)
+    model.update(fit_noise(density[band, 0], density[band, 1], model["ratio"]))
+
+    card = model_card(model)
+    (folder / "model_card.spice").write_text(card + "\n")
+
+    # load steps, transistors then model
+    text = corner.run("load_step")
+    transistor = figures(text)
+    text = corner.run("step", model=card, transistors=False)
+    loop = figures(text)
+    for name in ["undershoot_mv", "overshoot_mv"]:
+        if name not in transistor:
+            raise FitError(f"the transistor load step printed no {name}")
+        if name not in loop:
+            raise FitError(f"the model's load step printed no {name}")
+
+    # readout frame
+    corner.run("frame", FRAME, model=card, transistors=False)
+    waveform = read_table(folder / "model_frame.txt", 2)
+    frame = frame_figures(waveform[:, 0], waveform[:, 1], FRAME)
+
+    error_pct = abs(loop["undershoot_mv"] - transistor["undershoot_mv"]) / transistor["undershoot_mv"] * 100
+    results = {
+        "undershoot_error_pct": error_pct,
+        "undershoot_mv": loop["undershoot_mv"],
+        "transistor_undershoot_mv": transistor["undershoot_mv"],
+        "overshoot_mv": loop["overshoot_mv"],
+        "transistor_overshoot_mv": transistor["overshoot_mv"],
+        "settle_us": loop["settle_us"],
+        **frame,
+        "model_noise_uvrms": band_noise(model["noise_white"] / model["ratio"] ** 2,
+                                        model["noise_flicker"] / model["ratio"] ** 2, 100, 100e3) * 1e6,
+        "transistor_noise_uvrms": transistor_noise,
+        "pass_fit_error_pct": 100 * law_error,
+        "amp_fit_error_ua": amplifier_error,
+        "reducer_fit_error_pct": 100 * under_error,
+        "amp_gain_db": 20 * math.log10(dynamic["gm"] / dynamic["gout"]),
+        "bench_s": time.time() - started,
+    }
+    for key, value in model.items():
+        print(f"fit_{key} = {value:.6g}")
+    for key, value in results.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except FitError as failure:
+        print(f"model fit failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,135 @@
+// HULDO loop model: error amplifier, pass device, divider, spike reducers and output noise
+`include "constants.vams"
+`include "disciplines.vams"
+
+module huldo_loop(VIN, VSS, REF, VOUT);
+    inout VIN, VSS, REF, VOUT;
+    electrical VIN, VSS, REF, VOUT;
+    electrical OUT, ZN, MIRROR, UNDER1, UNDER2, UNDER3, UNDER4, OVER1, OVER2, OVER3, OVER4;
+
+    // error amplifier
+    parameter real itail = 15e-6 from (0:inf);
+    parameter real n_pair = 1.4 from (0.5:10);
+    parameter real offset = 0.0;
+    parameter real gout = 0.1e-6 from [0:inf);
+    parameter real out_rest = 0.7;
+    parameter real cout = 0.2e-12 from [0:inf);
+    parameter real tau_amp = 15e-9 from (0:inf);
+    parameter real swing = 0.1 from (0:inf);
+
+    // divider
+    parameter real ratio = 0.75 from (0:1);
+    parameter real rdiv = 15.6e3 from (0:inf);
+
+    // pass device
+    parameter real ispec = 0.1 from (0:inf);
+    parameter real vth = 0.6;
+    parameter real n_pass = 1.3 from (0.5:10);
+    parameter real dibl = 0.05 from [0:inf);
+    parameter real lambda = 0.3 from (-1:inf);
+    parameter real alpha = 1.5 from (0:inf);
+    parameter real cgs = 3e-12 from [0:inf);
+    parameter real cgd = 0.7e-12 from [0:inf);
+    parameter real cc = 7.4e-12 from (0:inf);
+    parameter real rz = 5e3 from (0:inf);
+
+    // spike reducers, slopes in V/us
+    parameter real csense = 4e-12 from [0:inf);
+    parameter real under_gain = 10e-6 from [0:inf);
+    parameter real under_threshold = 0.2 from [0:inf);
+    parameter real under_limit = 60e-6 from (0:inf);
+    parameter real under_tau = 5e-9 from (0:inf);
+    parameter real under_half = 0.4e-3 from (0:inf);
+    parameter real under_power = 1.0 from (0:inf);
+    parameter real over_gain = 0.0 from [0:inf);
+    parameter real over_threshold = 0.2 from [0:inf);
+    parameter real over_limit = 1e-6 from (0:inf);
+    parameter real over_tau = 5e-9 from (0:inf);
+    parameter real over_half = 0.4e-3 from (0:inf);
+    parameter real over_power = 1.0 from (0:inf);
+    parameter real knee = 0.05 from (0:inf);
+
+    // input-referred noise
+    parameter real noise_white = 0.0 from [0:inf);
+    parameter real noise_flicker = 0.0 from [0:inf);
+
+    real ut, vd, i_pair, i_amp, gm;
+    real vsg, vsd, inversion, i_pass;
+    real drive, i_under, i_over, load_share;
+
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            if (x > 40.0)
+                softplus = x;
+            else
+                softplus = ln(1.0 + exp(x));
+        end
+    endfunction
+
+    analog begin
+        ut = $vt;
+
+        // error amplifier: pair current through one lag, into OUT until either rail
+        vd = ratio * V(VOUT, VSS) - V(REF, VSS) - offset;
+        i_pair = itail * tanh(vd / (2.0 * n_pair * ut));
+        I(MIRROR, VSS) <+ V(MIRROR, VSS) - 1e6 * i_pair;
+        I(MIRROR, VSS) <+ ddt(tau_amp * V(MIRROR, VSS));
+        i_amp = 1e-6 * V(MIRROR, VSS);
+        I(VIN, OUT) <+ max(i_amp, 0.0) * tanh(max(V(VIN, OUT), 0.0) / swing);
+        I(VIN, OUT) <+ min(i_amp, 0.0) * tanh(max(V(OUT, VSS), 0.0) / swing);
+        I(OUT, VSS) <+ gout * (V(OUT, VSS) - out_rest);
+        I(OUT, VSS) <+ ddt(cout * V(OUT, VSS));
+
+        // divider
+        I(VOUT, VSS) <+ V(VOUT, VSS) / rdiv;
+
+        // pass device, from weak inversion into velocity-saturated strong inversion
+        vsg = V(VIN, OUT);
+        vsd = V(VIN, VOUT);
+        inversion = softplus((vsg - vth + dibl * vsd) / (2.0 * n_pass * ut));
+        i_pass = ispec * pow(inversion, alpha) * (1.0 + lambda * vsd);
+        I(VIN, VOUT) <+ i_pass;
+        I(VIN, OUT) <+ ddt(cgs * V(VIN, OUT));
+        I(OUT, VOUT) <+ ddt(cgd * V(OUT, VOUT));
+
+        // Miller branch
+        I(OUT, ZN) <+ V(OUT, ZN) / rz;
+        I(ZN, VOUT) <+ ddt(cc * V(ZN, VOUT));
+
+        // spike reducers: slope of VOUT through the coupling capacitors, delayed by four equal lags
+        I(VOUT, VSS) <+ ddt(csense * V(VOUT, VSS));
+        I(UNDER1, VSS) <+ V(UNDER1, VSS) + 1e-6 * ddt(V(VOUT, VSS));
+        I(UNDER1, VSS) <+ ddt(0.25 * under_tau * V(UNDER1, VSS));
+        I(UNDER2, VSS) <+ V(UNDER2, VSS) - V(UNDER1, VSS);
+        I(UNDER2, VSS) <+ ddt(0.25 * under_tau * V(UNDER2, VSS));
+        I(UNDER3, VSS) <+ V(UNDER3, VSS) - V(UNDER2, VSS);
+        I(UNDER3, VSS) <+ ddt(0.25 * under_tau * V(UNDER3, VSS));
+        I(UNDER4, VSS) <+ V(UNDER4, VSS) - V(UNDER3, VSS);
+        I(UNDER4, VSS) <+ ddt(0.25 * under_tau * V(UNDER4, VSS));
+        I(OVER1, VSS) <+ V(OVER1, VSS) - 1e-6 * ddt(V(VOUT, VSS));
+        I(OVER1, VSS) <+ ddt(0.25 * over_tau * V(OVER1, VSS));
+        I(OVER2, VSS) <+ V(OVER2, VSS) - V(OVER1, VSS);
+        I(OVER2, VSS) <+ ddt(0.25 * over_tau * V(OVER2, VSS));
+        I(OVER3, VSS) <+ V(OVER3, VSS) - V(OVER2, VSS);
+        I(OVER3, VSS) <+ ddt(0.25 * over_tau * V(OVER3, VSS));
+        I(OVER4, VSS) <+ V(OVER4, VSS) - V(OVER3, VSS);
+        I(OVER4, VSS) <+ ddt(0.25 * over_tau * V(OVER4, VSS));
+
+        // boost with its clamp, faded as the load sense replica takes its share
+        drive = under_gain * knee * softplus((V(UNDER4, VSS) - under_threshold) / knee);
+        load_share = 1.0 / (1.0 + pow(max(i_pass, 1e-9) / under_half, under_power));
+        i_under = under_limit * tanh(drive / under_limit) * load_share;
+        drive = over_gain * knee * softplus((V(OVER4, VSS) - over_threshold) / knee);
+        load_share = 1.0 / (1.0 + pow(max(i_pass, 1e-9) / over_half, over_power));
+        i_over = over_limit * tanh(drive / over_limit) * load_share;
+        I(OUT, VSS) <+ i_under;
+        I(VIN, OUT) <+ i_over;
+
+        // output noise, referred to the amplifier input
+        gm = itail / (2.0 * n_pair * ut);
+        I(OUT, VSS) <+ white_noise(gm * gm * noise_white, "white");
+        I(OUT, VSS) <+ flicker_noise(gm * gm * noise_flicker, 1.0, "flicker");
+    end
+endmodule
