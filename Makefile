@@ -89,4 +89,5 @@ build/huldo_loop.osdi: model/huldo_loop.va
 	openvaf $< -o $@
 
 model-records: all
+	rm -rf build/model-records
 	python3 model/records.py build/model-records

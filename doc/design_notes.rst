@@ -406,3 +406,37 @@ In scratch sweeps of the core bench alone, the best size reached 45.4 dB at ss_c
 mirror 320/4), at 31 % less gm. Sizing alone does not reach 46 dB. Getting there would need more
 drain voltage on the pair at ss_cold, where a cascode has no room, so it is a change of
 structure for the design review. The output error rows that this gain serves are met.
+
+Loop model and its fit
+----------------------
+
+The Verilog-A loop model (model/huldo_loop.va) is fitted at each corner by ``python3 model/fit.py``,
+the command of the model bench. It runs four block benches on the extracted core and the schematic
+leaves (benches/model_pass.sp, model_amp.sp, model_reducer.sp and model_noise.sp), fits the
+parameters with a small bounded least-squares routine in numpy, and then runs the load step on the
+transistors (benches/model_load_step.sp, the load_step bench's stimulus and measure) and on the
+model (benches/model_step.sp). The readout frame (benches/model_frame.sp) has 64 lines of 10 us,
+each with the column load of 10 mA on for 5 us, with 0.3 us edges.
+
+Failures met while building it:
+
+- A charge-based square law with a triode term fitted the pass device with 14 % rms error: at
+  L = 0.15 um the current is nearly linear in the overdrive (exponent 0.76 to 0.85) and its drain
+  dependence is a threshold shift. A softplus raised to a fitted power, with a DIBL term and a
+  linear drain term, fits to 2 to 2.4 % from 20 uA to 30 mA at all three corners.
+- A DC sweep of the core restarts gmin stepping at every point (about 0.2 s a point for one
+  extracted core, with or without rshunt or a larger itl2), so the amplifier's gain is read from
+  the output admittance in an AC run and the DC sweep is kept to 51 points.
+- One pole on the mirror half of the pair could not give the measured 18 degrees of lag at
+  3 MHz with only 7 % less magnitude; one pole on the whole transconductance fits to 10 MHz.
+- The undershoot reducer's boost starts about 10 ns after the slope and then rises within a few
+  nanoseconds, which one lag cannot give. OpenVAF has no delay, so the model uses four equal lags.
+- ngspice's control blocks do not see a deck's .param values; the benches use .csparam.
+- Meas results vanish when an AC run makes a new plot, so the gate levels are kept in string
+  variables before the AC runs.
+- The load sense of the undershoot reducer falls far faster than the pass current rises (a quarter
+  at 1 mA, one hundredth at 10 mA), so its fitted exponent is 6 to 8.
+
+The model undershoots 14.6 to 17.6 % less than the transistors. The transistor undershoot comes in
+bursts (VOUT turns back up 30 ns into the edge and falls again), which the smooth lagged boost of the
+model does not reproduce, so its minimum is shallower.

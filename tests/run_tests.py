@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Known-answer tests of the benches' measurement blocks, run on synthetic waveforms."""
 
+import math
 import os
 import re
 import subprocess
@@ -277,6 +278,30 @@ def model_frame():
 SCRIPTS.update({"model_reading": model_reading, "model_pass_law": model_pass_law, "model_admittance": model_admittance,
                 "model_amplifier": model_amplifier, "model_reducer": model_reducer, "model_noise": model_noise,
                 "model_frame": model_frame})
+
+
+def model_record():
+    sys.path.insert(0, str(ROOT / "model"))
+    import fit
+    import records
+    step = 2e-6
+    times = np.arange(5000) * step
+    tone = records.band_rms(0.01 * np.sin(2 * np.pi * 1e3 * times), step, 100, 100e3)
+    outside = records.band_rms(0.01 * np.sin(2 * np.pi * 200e3 * times), step, 100, 100e3)
+    if not close(tone, 0.01 / math.sqrt(2), 0.01) or outside > 1e-4:
+        return False, f"a 10 mV tone reads {tone * 1e3:.3f} mV rms in band and {outside * 1e3:.3f} mV out of band"
+    noise = records.input_noise(4e-16, 0.0, 50000, step, 1)
+    white = records.band_rms(noise, step, 100, 100e3)
+    if not close(white, math.sqrt(4e-16 * 99.9e3), 0.03):
+        return False, f"white noise of 4e-16 V2/Hz reads {white * 1e6:.3f} uVrms"
+    try:
+        records.band_rms(np.array([1.0, float("nan")] * 100), step, 100, 100e3)
+        return False, "a record with a missing sample was measured"
+    except fit.FitError:
+        return True, "tone, band edge and white density recovered, broken record refused"
+
+
+SCRIPTS["model_record"] = model_record
 
 
 def main():

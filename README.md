@@ -36,8 +36,8 @@ for the whole CI run, both configurations); later commits change only documents.
 simulates the core (amplifier, trim DAC and both reducers) as extracted from its drawn layout
 (layout/huldo_core.tcl, capacitance only); the other leaf cells are still schematics with the logic
 in d_cosim. "Schematic" is the figure of the CI run of commit 66070f1, before the core was drawn
-and before the reducers' 31 x 31 um coupling capacitor became two 22 x 22 um halves. No figure is
-from the model yet, since it does not exist. Margin is the distance from the worst extracted
+and before the reducers' 31 x 31 um coupling capacitor became two 22 x 22 um halves. The loop model's figures are in
+its own section below, and not in this table. Margin is the distance from the worst extracted
 figure to the limit.
 
 | Row | Limit | Extracted, worst | Where | Schematic | Change | Margin | Status |
@@ -93,6 +93,29 @@ specification's ranges, the slope-loop margin and a 200-sample mismatch run) are
 doc/design_review.rst and doc/design_notes.rst; they were made on the schematic core and were not
 repeated on the extracted one.
 
+## Loop model
+
+The Verilog-A loop model (model/huldo_loop.va, built by `make model`) carries the error amplifier
+(pair, tail, one lag, output conductance and capacitance), the pass device's current law from weak
+into strong inversion with its gate capacitances, the Miller branch, the divider, both spike
+reducers as lagged slope currents with their clamp and load sense, and white and flicker noise at
+the amplifier input. The model bench fits it at each corner from block benches on the extracted
+core (`signoff sim signoff/huldo.toml model --corner tt -j 1 --samples 0`, about 60 to 80 s on one
+thread) and compares its load step with the transistors'. It also runs one readout frame of 64
+lines of 10 us, each with the 10 mA column load on for 5 us and 0.3 us edges.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Undershoot, transistors (extracted core) | 154.1 mV | 118.6 mV | 175.5 mV | |
+| Undershoot, model | 127.4 mV | 97.7 mV | 149.8 mV | |
+| Model against transistors | 17.3 % | 17.6 % | 14.6 % | at most 20 % |
+| Frame droop, model | 127.4 mV | 97.8 mV | 149.8 mV | at most 60 mV (missed, pending) |
+| Frame overshoot, model | 168.6 mV | 133.2 mV | 195.7 mV | printed |
+| Frame settling into 6 mV, model | 0.93 us | 0.80 us | 0.97 us | at most 2 us |
+
+`make model-records` refits at typical and records 10 ms of output noise on the model at 10 mA,
+driven by a seeded input-noise record shaped from the fitted density.
+
 ## Ports
 
 | Port | Direction | Value |
@@ -146,3 +169,4 @@ signoff/pending lists each open item with its reason.
 | layout/ | the Magic script that draws the core (make layout writes build/layout/huldo_core.gds) |
 | tools/ | schematic writer from cells/, plot scripts (start-up, layout) |
 | doc/ | design review, design notes and plots |
+| model/ | the Verilog-A loop model, its fit from the block benches and the long model records |
