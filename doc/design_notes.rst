@@ -435,7 +435,7 @@ Failures met while building it:
 - Meas results vanish when an AC run makes a new plot, so the gate levels are kept in string
   variables before the AC runs.
 - The load sense of the undershoot reducer falls far faster than the pass current rises (a quarter
-  at 1 mA, one hundredth at 10 mA), so its fitted exponent is 6 to 8.
+  at 1 mA, one hundredth at 10 mA), so its fitted exponent is 6.2 to 10, near its bound of 12.
 
 The model undershoots 14.6 to 17.6 % less than the transistors. The transistor undershoot comes in
 bursts (VOUT turns back up 30 ns into the edge and falls again), which the smooth lagged boost of the
