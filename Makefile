@@ -10,7 +10,7 @@ CELLS := $(CORE_PARTS) $(LEAVES)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all netlists schematics check-schematics logic layout layout-plot venv startup datasheet-plots clean
-all: netlists logic layout
+all: netlists logic layout model
 
 # every cell, so that block benches can include a core part on its own
 netlists: $(CELLS:%=build/%.spice)
@@ -111,3 +111,14 @@ trim-record: rtl/huldo_cal.sv benches/logic/huldo_cal_analog.sv benches/logic/hu
 	iverilog -g2012 -o $(TRIM_RECORD) -s huldo_cal_trim_record $^
 	vvp -n $(TRIM_RECORD) +sigma_mv=0.66 +dies=10000 +seed=7 | tee build/logic_record/sigma_0p66.log
 	vvp -n $(TRIM_RECORD) +sigma_mv=2.64 +dies=10000 +seed=8 | tee build/logic_record/sigma_2p64.log
+# Loop model: the Verilog-A source compiled for ngspice, and its records too long for CI
+.PHONY: model model-records
+model: build/huldo_loop.osdi
+
+build/huldo_loop.osdi: model/huldo_loop.va
+	@mkdir -p build
+	openvaf $< -o $@
+
+model-records: all
+	rm -rf build/model-records
+	python3 model/records.py build/model-records
