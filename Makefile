@@ -10,7 +10,7 @@ CELLS := $(CORE_PARTS) $(LEAVES)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all netlists schematics check-schematics logic layout layout-plot venv startup datasheet-plots clean
-all: netlists logic layout model
+all: netlists logic layout model venv
 
 # every cell, so that block benches can include a core part on its own
 netlists: $(CELLS:%=build/%.spice)
@@ -57,7 +57,7 @@ startup: all venv
 	$(VENV_PYTHON) tools/plot_startup.py build/signoff/huldo.sim.startup/spec/startup/tt build/plots/startup_tt.png \
 	  "start-up at tt, extracted core (signoff sim startup)"
 
-# the plot scripts' packages, pinned, in a folder of their own
+# the Python packages of the model fit, the tests and the plot scripts, pinned, in a folder of their own
 VENV_PYTHON := build/venv/bin/python
 venv: build/venv/installed
 build/venv/installed: tools/requirements.txt
@@ -121,4 +121,4 @@ build/huldo_loop.osdi: model/huldo_loop.va
 
 model-records: all
 	rm -rf build/model-records
-	python3 model/records.py build/model-records
+	$(VENV_PYTHON) model/records.py build/model-records

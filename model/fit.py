@@ -177,7 +177,7 @@ def fit_admittance(frequency, gate, drain):
     total_high = np.median(gate[high].imag / omega[high])
     resistance = 1 / np.median(gate[high].real)
     values = {"cgd": through_high, "cc": through_low - through_high, "cgs": total_high - through_high, "rz": resistance}
-    bounds = {"cgd": (1e-15, 5e-12), "cc": (1e-12, 30e-12), "cgs": (1e-15, 10e-12), "rz": (100.0, 100e3)}
+    bounds = {"cgd": (1e-15, 5e-12), "cc": (0.1e-12, 30e-12), "cgs": (1e-15, 10e-12), "rz": (100.0, 100e3)}
     check_bounds("pass cell admittance", values, bounds)
     return values
 
