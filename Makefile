@@ -66,12 +66,13 @@ build/venv/installed: tools/requirements.txt
 	build/venv/bin/pip install --quiet -r tools/requirements.txt
 	@touch $@
 
-# the datasheet's curves (committed in doc/), drawn from a whole sign-off run of signoff/huldo.toml;
-# RUN names that run in each title, for example RUN="CI run of 1234abc"
+# the datasheet's curves and results table (committed in doc/), from a whole sign-off run of
+# signoff/huldo.toml; RUN names that run in each title, for example RUN="CI run of 1234abc"
 SPEC ?= build/signoff/huldo/spec
 datasheet-plots: venv
 	@test -n "$(RUN)" || { echo 'name the run: make datasheet-plots RUN="CI run of COMMIT"'; exit 1; }
 	$(VENV_PYTHON) tools/plot_datasheet.py $(SPEC) doc --run "$(RUN)"
+	$(VENV_PYTHON) tools/datasheet_table.py $(SPEC)/values.csv doc/results_table.rst --run "$(RUN)"
 
 logic: build/huldo_cal_cosim.vvp
 

@@ -428,6 +428,12 @@ mismatch samples (``signoff sim signoff/huldo.toml startup --corner ff_hot --sam
 trimmed error of 2.49 mV at the nominal die and 1.57 to 3.58 mV over the samples, where the
 schematic core had given 4.8 to 7.1 mV before, three samples over 6 mV.
 
+The sign-off run of commit 7251d4e, the first whole run with the self-cascode pair, gives the
+amplifier 46.9 / 51.8 / 52.3 dB on the extracted core and a trimmed error of 1.88 to 2.55 mV over
+the corners (2.75 mV at worst over 20 samples at tt). The pair's extra capacitance on OUT costs
+the load step: undershoot 182.8 mV and overshoot 210.3 mV at ff_hot, against 175.5 and 202.0 mV
+before. Both rows were already missed, so this was accepted for the gain and the error margin.
+
 Logic bench end check fooled by a mid-range code
 ------------------------------------------------
 
@@ -526,3 +532,22 @@ Failures met while building it:
 The model undershoots 14.6 to 17.6 % less than the transistors. The transistor undershoot comes in
 bursts (VOUT turns back up 30 ns into the edge and falls again), which the smooth lagged boost of the
 model does not reproduce, so its minimum is shallower.
+
+The planted fault that moves the model
+--------------------------------------
+
+The first choice of slip was the undershoot reducer's output device M9 drawn at W = 0.42 for
+W = 3, a seventh of its mirror ratio. In a scratch copy on the schematic core at tt it raised the
+transistor undershoot from 137 to 194 mV and the model's from 124 to 160 mV, so the model
+followed it (agreement 17.6 %). No row caught it: the undershoot and frame droop rows fail
+without it, the agreement row still passed, and the frame's settling moved from 0.90 to 0.91 us.
+A row made up to catch it would have been a new gate chosen for the fault, so that slip was
+dropped.
+
+The fault kept (tests/faults/miller_cap_short.patch) types the Miller capacitor's length as 6 um
+for 60 um in cells/pass.cir, which leaves 0.71 pF of its 7.2 pF. The fit first refused it, since its
+lower bound on the capacitor was 1 pF, so that bound is now 0.1 pF. In a scratch copy at tt
+(``signoff sim signoff/huldo.toml model --corner tt``) the fitted loop then rings after each line
+edge of the frame: frame settling 4.89 us against the 2 us of the frame_settle row (0.95 us without
+the slip), while the model still agrees with the transistors' undershoot within 5.1 %. The pass
+cell is not drawn, so the patch touches the schematic alone.

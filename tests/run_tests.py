@@ -2,6 +2,7 @@
 """Known-answer tests of the benches' measurement blocks, run on synthetic waveforms."""
 
 import math
+import importlib.util
 import os
 import re
 import subprocess
@@ -314,6 +315,47 @@ def flow_refused():
 
 SCRIPTS.update({"flow_known": flow_known, "flow_worst_orders": flow_worst_orders, "flow_clean": flow_clean,
                 "flow_refused": flow_refused})
+
+
+# Datasheet table (tools/datasheet_table.py): worst per corner, and inputs that must be refused
+
+def datasheet_table():
+    spec = importlib.util.spec_from_file_location("datasheet_table", ROOT / "tools/datasheet_table.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def datasheet_worst():
+    """PSRR keeps its lowest value and undershoot its highest, samples included, in either order."""
+    table = datasheet_table()
+    values = table.read(CASES / "datasheet_values_known.csv")
+    got = {
+        "psrr tt": table.cell("psrr", values["psrr"]["tt"]),
+        "psrr ff_hot": table.cell("psrr", values["psrr"]["ff_hot"]),
+        "undershoot tt": table.cell("undershoot", values["undershoot"]["tt"]),
+        "undershoot ss_cold": table.cell("undershoot", values["undershoot"]["ss_cold"]),
+        "undershoot ff_hot": table.cell("undershoot", values["undershoot"].get("ff_hot", [])),
+    }
+    want = {"psrr tt": "25.5 dB", "psrr ff_hot": "24 dB", "undershoot tt": "80 mV", "undershoot ss_cold": "90 mV",
+            "undershoot ff_hot": "not run"}
+    wrong = [f"{name}: {got[name]!r}, expected {want[name]!r}" for name in want if got[name] != want[name]]
+    return not wrong, "; ".join(wrong) or "worst picked in both orders"
+
+
+def datasheet_refused():
+    """A garbled value, missing columns, a missing file or a missing row stop the table."""
+    refused = []
+    for name in ["datasheet_values_garbled.csv", "datasheet_values_no_unit.csv", "datasheet_nothing.csv",
+                 "datasheet_values_known.csv"]:
+        done = subprocess.run([sys.executable, ROOT / "tools/datasheet_table.py", CASES / name, "/dev/null", "--run", "test"],
+                              capture_output=True, text=True, timeout=60)
+        if done.returncode != 0:
+            refused.append(name)
+    return len(refused) == 4, f"refused {len(refused)} of 4"
+
+
+SCRIPTS.update({"datasheet_worst": datasheet_worst, "datasheet_refused": datasheet_refused})
 # Loop model fit (model/fit.py): known answers on synthetic data, and inputs that must be refused
 
 def load_fit():

@@ -24,7 +24,9 @@ FALL_S = 8e-6
 def table(path, columns):
     if not path.is_file():
         raise SystemExit(f"missing {path}: run the bench first")
-    data = np.loadtxt(path, ndmin=2)
+    with open(path) as lines:
+        header = 1 if lines.readline().split()[0] == "time" else 0
+    data = np.loadtxt(path, ndmin=2, skiprows=header)
     if data.shape[0] < 10 or data.shape[1] < columns:
         raise SystemExit(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, not a curve")
     return data
@@ -102,6 +104,37 @@ def noise(spec, target, title):
     save(figure, target, title)
 
 
+def model_step(spec, target, title):
+    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=100)
+    for corner in CORNERS:
+        folder = spec / "model" / corner
+        for name, style, label in (("transistor_step.txt", "-", "transistors"), ("model_step.txt", "--", "model")):
+            data = table(folder / name, 2)
+            window = (data[:, 0] > RISE_S - 0.2e-6) & (data[:, 0] < RISE_S + 1.5e-6)
+            axis.plot((data[window, 0] - RISE_S) * 1e6, (data[window, 1] - 1.2) * 1e3, style, color=COLOURS[corner],
+                      label=f"{corner}, {label}")
+    axis.set_xlabel("time from the 0 to 10 mA edge (us)")
+    axis.set_ylabel("VOUT - 1.2 V (mV)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=3)
+    save(figure, target, title)
+
+
+def frame(spec, target, title):
+    data = table(spec / "model" / "tt" / "model_frame.txt", 2)
+    figure, (whole, line) = plt.subplots(2, 1, figsize=(7, 4.5), dpi=100)
+    whole.plot(data[:, 0] * 1e6, (data[:, 1] - 1.2) * 1e3, linewidth=0.5)
+    whole.set_xlabel("time (us)")
+    whole.set_ylabel("VOUT - 1.2 V (mV)")
+    window = (data[:, 0] > 5e-6) & (data[:, 0] < 25e-6)
+    line.plot(data[window, 0] * 1e6, (data[window, 1] - 1.2) * 1e3)
+    line.set_xlabel("time (us), the first two lines")
+    line.set_ylabel("VOUT - 1.2 V (mV)")
+    for axis in (whole, line):
+        axis.grid(alpha=0.3)
+    save(figure, target, title)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path, help="a sign-off run's spec folder, such as build/signoff/huldo/spec")
@@ -119,6 +152,8 @@ def main():
     loop_gain(spec, out / "loop_gain.png", f"loop gain at 0 and 10 mA, extracted core, {run}")
     psrr(spec, out / "psrr.png", f"supply rejection, extracted core, {run}")
     noise(spec, out / "noise_density.png", f"output noise density, extracted core, {run}")
+    model_step(spec, out / "model_step.png", f"load step, model against extracted core, {run}")
+    frame(spec, out / "frame_tt.png", f"readout frame at tt, loop model, {run}")
 
 
 if __name__ == "__main__":
