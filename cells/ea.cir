@@ -1,6 +1,6 @@
 * Error amplifier: lvt input pair of self-cascodes, pfet_01v8 mirror load, NMOS tail from NB
 .subckt ea VIN VSS REF FB OUT DIODE TAIL NB
-XM1 DIODE FB SPLIT_D VSS sky130_fd_pr__nfet_01v8_lvt W=320 L=0.5 nf=32 $ self-cascode top, FB side; W/L 32 times the lower device's, so the lower one works near triode and its drain stays still: 44 to 52 dB of gain where the plain 80/4 device gave 43.5 to 44.5, with no bias of its own
+XM1 DIODE FB SPLIT_D VSS sky130_fd_pr__nfet_01v8_lvt W=320 L=0.5 nf=32 $ self-cascode top, FB side; W/L 32 times the lower device's, so the lower one keeps about 50 mV across it and its drain moves little: 46.9 to 52.3 dB at the 1 mA point where the plain 80/4 device gave 43.5 to 44.5, with no bias of its own
 XM1B SPLIT_D FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=4 nf=8 $ self-cascode bottom, FB side; W/L=20 keeps it in weak inversion for gm near 100 uS, 320 um2 for about 0.3 mV offset sigma and low flicker noise
 XM2 OUT REF SPLIT_O VSS sky130_fd_pr__nfet_01v8_lvt W=320 L=0.5 nf=32 $ self-cascode top, REF side, same as XM1
 XM2B SPLIT_O REF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=4 nf=8 $ self-cascode bottom, REF side, same as XM1B

@@ -409,9 +409,9 @@ structure for the design review. The output error rows that this gain serves are
 
 3. Self-cascode pair, kept. Each input device became two lvt devices in series on the same gate:
    the old 80/4 below, which keeps the pair's matching and noise, and a 320/0.5 above it, whose
-   W/L is 32 times larger. The lower device runs near triode with its drain held still by the
-   upper one, so it needs only tens of millivolts more headroom than a single device and no bias
-   line. The scratch sweep on the schematic core (``signoff sim signoff/huldo_core.toml core_gain
+   W/L is 32 times larger. The lower device keeps only about 50 mV (2.5 Ut at -40 C) with its
+   drain held nearly still by the upper one, so it needs little more headroom than a single device
+   and no bias line. All gains below are at the core bench's 1 mA point. The scratch sweep on the schematic core (``signoff sim signoff/huldo_core.toml core_gain
    --schematic``, three corners) gave 42.6 dB at ss_cold for a 160/0.5 top, 36.5 dB for 160/0.25,
    41.8 dB for 80/1, and 47.1 / 51.9 / 52.3 dB (ss_cold / tt / ff_hot) for 320/0.5. With the top
    drawn as 32 fingers of 10/0.5 the committed schematic reads 46.99 / 51.82 / 52.32 dB and the

@@ -157,7 +157,8 @@ and ``make review-mismatch``), outside CI.
        unchanged. The margins of every row are in the README.
      - ``signoff run``: output error 5.11 mV at ff_hot (0.89 mV of margin), PSRR 26.0 dB
        (1.0 dB), phase margin 59.0 degrees (9.0 degrees). At ff_hot 20 mismatch samples reach
-       7.1 mV, outside any row (listed).
+       7.1 mV, outside any row; with the self-cascode pair (finding 21) they give 1.57 to
+       3.58 mV on the extracted core (design notes, amplifier gain).
    * - 16
      - The comparator's margin at the coldest corner rested on an unrun figure.
      - moderate
@@ -172,7 +173,8 @@ and ``make review-mismatch``), outside CI.
      - moderate
      - Every regulator bench now simulates the extracted core (signoff/huldo.toml, layout key).
        The trimmed error at ff_hot is the thin one; the amplifier's DC gain, which sets it, is
-       43.5 to 44.5 dB against the 46 dB budget and is pending (core_gain row).
+       43.5 to 44.5 dB against the 46 dB budget here; the self-cascode pair of finding 21
+       later met the core_gain row and brought the error at ff_hot to 2.49 mV.
      - ``signoff run`` in the CI run of commit c025062 (2026-12-24) on the extracted core: output error 5.96 mV at ff_hot
        (0.04 mV of margin, 5.11 on the schematic), PSRR 25.86 dB, phase margin 56.7 degrees,
        undershoot 175.5 mV and overshoot 202.0 mV (both pending). README gives every row.
@@ -205,6 +207,22 @@ and ``make review-mismatch``), outside CI.
        DUMP node 6.9 fF, REF to BOOST_EN 5.9 fF and OUT to BOOST_EN 5.2 fF; none of FB.
        The effect of a BOOST_EN edge on REF through 5.9 fF was not simulated on its own; the
        start-up row, which contains that edge, is met on the extracted core.
+   * - 21
+     - Self-cascode input pair (review of the change that met the gain row): the 46 dB of the
+       DC error budget holds only near the 1 mA point that the core_gain row measures.
+     - moderate
+     - The core_gain row (at 1 mA) is met and left as locked. The budget's wider reach, 0 to
+       10 mA and the calibration point, is listed in signoff/pending (gain_across_load) with
+       these figures; the comments now say "at the 1 mA point". The reviewer also found the
+       lower device at 2.5 Ut (not in triode) and the top devices weighing 0.22 in the offset
+       (0.74 for the lower ones), which the trim removes.
+     - A reviewer's scratch copies of the core bench on the extracted core at ss_cold: 48.2 dB
+       at 0.1 mA, 46.0 at 3 mA, 43.7 at 10 mA, 37.1 where OUT meets DIODE, giving 2.48 mV of
+       no-load finite-gain error against its 2 mV share (the old pair, on the schematic: 43.6 dB
+       at 1 mA, 41.4 at 10 mA, 3.57 mV). ``signoff sim`` at ss_cold: start-up error 2.55 mV,
+       1.58 to 3.33 mV over 20 samples; loop margin 56.5 / 103.8 degrees; noise 8.09 uVrms;
+       PSRR 26.80 dB. The loop bench drives FB from an ideal source, so the divider's 2.9 kOhm
+       into the larger FB capacitance is not in the margin; not measured.
 
 Crossings
 ---------
