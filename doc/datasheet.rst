@@ -40,7 +40,7 @@ Block diagram
 
 The error amplifier is an nfet_01v8_lvt pair with a pfet_01v8 mirror load. Each input device is
 a self-cascode, an 80/4 device under a 320/0.5 one on the same gate, which raises the DC gain to
-47 to 52 dB without a bias line. The trim DAC steers 31 unit currents between OUT and DIODE. The
+47 to 52 dB over the corners at 1 mA of load (43.7 dB at 10 mA at ss_cold) without a bias line. The trim DAC steers 31 unit currents between OUT and DIODE. The
 pass device is 2400/0.15 pfet_01v8 with a 7.2 pF MIM Miller capacitor and a 10 kOhm res_high_po
 nulling resistor, and the divider is four res_high_po units drawing 80 uA.
 

@@ -8,7 +8,7 @@ spike reducers raise the amplifier's drive while the output steps (dynamic biasi
 undershoot reducer's current is the tail of an extra REF-side input device whose drain pulls the
 pass gate down, and the overshoot reducer pushes the gate up through a mirror of its own, so the
 main pair's tail and gain stay put. The input pair is a pair of self-cascodes, which gives 47 to
-52 dB of DC gain at every corner.
+52 dB of DC gain over the corners with the pass device at 1 mA (44 at 10 mA at ss_cold).
 
 ```
                       VIN
