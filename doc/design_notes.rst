@@ -551,3 +551,15 @@ lower bound on the capacitor was 1 pF, so that bound is now 0.1 pF. In a scratch
 edge of the frame: frame settling 4.89 us against the 2 us of the frame_settle row (0.95 us without
 the slip), while the model still agrees with the transistors' undershoot within 5.1 %. The pass
 cell is not drawn, so the patch touches the schematic alone.
+
+Long noise record on the model
+------------------------------
+
+``make model-records`` refits the model at tt through the model bench on the extracted core and
+records 10 ms of output noise at 10 mA, driven by a seeded input-noise record shaped from the
+fitted white and flicker density. It was run on 2026-12-24 at commit 489fe12 and took 1 min 30 s.
+The model's .noise gives 9.24 uVrms from 100 Hz to 100 kHz (the transistors' .noise at tt in the
+sign-off run gives 9.39 uVrms). The record gives 8.91 uVrms in the same band, and its own input
+record, referred to the output by the loop's DC ratio, 9.00 uVrms. The record is 3.5 % under the
+.noise; the shortfall was not traced, and at 10 ms the record's lowest decade holds only a few
+cycles of 100 Hz.
