@@ -155,8 +155,17 @@ SCRIPTS = {"schematic_known": schematic_known, "schematic_garbled": schematic_ga
 LOGIC_SWEEP_POINTS = 320
 
 
-def logic_run(source):
+def logic_run(case):
+    """Runs the logic benches on rtl/huldo_cal.sv with the case's patch applied to a copy. A case with no
+    patch runs on a source that does not exist."""
     with tempfile.TemporaryDirectory() as folder:
+        source = Path(folder) / "huldo_cal.sv"
+        patch = CASES / f"{case}.patch"
+        if patch.is_file():
+            applied = subprocess.run(["patch", "-s", "-o", source, ROOT / "rtl/huldo_cal.sv", patch],
+                                     capture_output=True, text=True)
+            if applied.returncode:
+                raise SystemExit(f"{patch} does not apply to rtl/huldo_cal.sv: {applied.stdout}{applied.stderr}")
         done = subprocess.run(["bash", ROOT / "benches/logic/run.sh"], capture_output=True, text=True, timeout=600,
                               env={**os.environ, "HULDO_CAL_RTL": str(source), "SIGNOFF_DIR": folder})
     return done.returncode, figures(done.stdout)
@@ -165,7 +174,7 @@ def logic_run(source):
 def logic_expect(case, wanted):
     """Runs one stand-in and holds its figures to wanted, a function that returns what is wrong."""
     def test():
-        code, got = logic_run(CASES / f"{case}.sv")
+        code, got = logic_run(case)
         if code:
             return False, f"script exited {code}"
         wrong = wanted(got)
@@ -173,9 +182,9 @@ def logic_expect(case, wanted):
     return test
 
 
-def logic_refused(source):
+def logic_refused(case):
     def test():
-        code, got = logic_run(source)
+        code, got = logic_run(case)
         return code != 0 and "failures" not in got, f"script exited {code}" + (" and printed failures" if "failures" in got else "")
     return test
 
@@ -223,9 +232,9 @@ SCRIPTS.update({
     "logic_code_plus_one": logic_expect("logic_code_plus_one", code_plus_one),
     "logic_ready_early": logic_expect("logic_ready_early", ready_early),
     "logic_early_strobe": logic_expect("logic_early_strobe", early_strobe),
-    "logic_stops_early": logic_refused(CASES / "logic_stops_early.sv"),
-    "logic_garbled": logic_refused(CASES / "logic_garbled.sv"),
-    "logic_missing": logic_refused(CASES / "logic_missing.sv"),
+    "logic_stops_early": logic_refused("logic_stops_early"),
+    "logic_garbled": logic_refused("logic_garbled"),
+    "logic_missing": logic_refused("logic_missing"),
 })
 # Flow reports (flow/reports.py) on typed-out OpenSTA, router and antenna reports
 
