@@ -51,7 +51,7 @@ layout-plot: build/layout/huldo_core.gds
 	klayout -zz -r tools/plot_layout.py -rd gds=build/layout/huldo_core.gds -rd png=doc/layout.png
 
 # the main job: start-up of the whole regulator at typical, plotted in build/plots/startup_tt.png
-startup: all venv
+startup: all
 	signoff sim signoff/huldo.toml startup --corner tt --samples 0 -j 1
 	@mkdir -p build/plots
 	$(VENV_PYTHON) tools/plot_startup.py build/signoff/huldo.sim.startup/spec/startup/tt build/plots/startup_tt.png \
