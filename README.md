@@ -62,8 +62,8 @@ in SIGNOFF OPEN, and signoff/pending lists each open item with its reason.
 ## Results
 
 Figures from `signoff run` of commit 7251d4e on 2026-12-24 on both configurations (the sign-off
-run). `bash .ci/run` in a fresh clone of commit 489fe12 with an empty HOME then passed in 12 min
-52 s on this 8-core machine and gave the same values.csv for both configurations; the commits
+run). `bash .ci/run` in a fresh clone of commit 63fa754 with an empty HOME then passed in 10 min
+44 s on this 8-core machine and gave the same values.csv for both configurations; the commits
 after it change only documents. "Extracted" means the core (amplifier, trim DAC and both
 reducers) as drawn in layout/huldo_core.tcl and extracted with its wiring capacitance, with the
 other blocks as schematics and the logic in d_cosim; signoff's own table calls these figures "on
