@@ -90,13 +90,25 @@ CROSSINGS := ss_cold,ss_cold_passives_low,ss_hot_1v6,ff_hot_1v6,ff_hot_passives_
 BLOCK_BENCHES := comparator fbswitch leakage reducer cosim
 REGULATOR_BENCHES := untrimmed load_step loop psrr noise startup
 
-.PHONY: review-runs review-crossings review-margins review-mismatch trim-record
+.PHONY: review-runs review-crossings review-bound review-margins review-mismatch trim-record
 review-runs: all
 	signoff sim signoff/huldo.toml reducer comparator fbswitch --corner $(CORNERS) -j 3
 	signoff sim signoff/huldo.toml startup_gap startup_late --corner tt -j 2
 
 review-crossings: all
 	signoff sim review/crossings.toml $(BLOCK_BENCHES) $(REGULATOR_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6
+
+# Ideal bound of the reducers: both replaced by the behavioural element of review/bound/spike_ideal.spice,
+# every other cell on transistors. BOUND_AT sets the element's parameters, for example
+# BOUND_AT="tau_first=4n,tau_second=2n". Both runs go ahead, since the undershoot row always misses.
+comma := ,
+BOUND_SET := $(foreach setting,$(subst $(comma), ,$(BOUND_AT)),--at $(setting))
+review-bound: all
+	signoff sim review/bound.toml load_step loop psrr --corner $(CORNERS) --samples 0 -j 3 $(BOUND_SET); \
+	status=$$?; \
+	signoff sim review/bound.toml load_step --corner $(CORNERS) --samples 0 -j 3 --at step_current=1m,3m $(BOUND_SET) \
+	  --out build/signoff/bound.small_steps || status=1; \
+	exit $$status
 
 review-margins: all
 	signoff sim review/margins.toml slope_margin --corner $(CORNERS) --at iload=0,0.001,0.01 -j 6

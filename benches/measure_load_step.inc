@@ -106,7 +106,7 @@ else
   let extrema = max(extrema_rise, extrema_fall)
   print extrema
 
-* peak-to-peak ripple over the last 2 us at 10 mA and at no load
+* peak-to-peak ripple over the last 2 us at full load and at no load
   let t_full_from = t_fall_ref - 2u
   let t_idle_from = tend - 2u
   meas tran full_high max out from=$&t_full_from to=$&t_fall_ref

@@ -18,27 +18,31 @@ print under_rest_ua over_rest_ua under_supply_ua over_supply_ua
 meas tran under_5 find under_pull at=1.005u
 meas tran under_10 find under_pull at=1.01u
 meas tran under_20 find under_pull at=1.02u
+meas tran under_50 find under_pull at=1.05u
 meas tran under_top max under_pull from=1.0u to=3.0u
 meas tran under_left find under_pull at=2.3u
 let under_5ns_ua = 1e6*under_5
 let under_10ns_ua = 1e6*under_10
 let under_20ns_ua = 1e6*under_20
+let under_50ns_ua = 1e6*under_50
 let under_peak_ua = 1e6*under_top
 let under_after_ua = 1e6*under_left
-print under_5ns_ua under_10ns_ua under_20ns_ua under_peak_ua under_after_ua
+print under_5ns_ua under_10ns_ua under_20ns_ua under_50ns_ua under_peak_ua under_after_ua
 
 * overshoot reducer on the rising edge
 meas tran over_5 find over_push at=3.005u
 meas tran over_10 find over_push at=3.01u
 meas tran over_20 find over_push at=3.02u
+meas tran over_50 find over_push at=3.05u
 meas tran over_top max over_push from=3.0u to=4.5u
 meas tran over_left find over_push at=4.3u
 let over_5ns_ua = 1e6*over_5
 let over_10ns_ua = 1e6*over_10
 let over_20ns_ua = 1e6*over_20
+let over_50ns_ua = 1e6*over_50
 let over_peak_ua = 1e6*over_top
 let over_after_ua = 1e6*over_left
-print over_5ns_ua over_10ns_ua over_20ns_ua over_peak_ua over_after_ua
+print over_5ns_ua over_10ns_ua over_20ns_ua over_50ns_ua over_peak_ua over_after_ua
 
 * each reducer on the other edge, where its current drives VOUT further
 meas tran under_other max under_pull from=3.0u to=4.5u

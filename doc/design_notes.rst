@@ -275,6 +275,153 @@ the spikes (ideal copies: 55/69 mV at 0.2 V/us against 35/37 mV with none). So w
 architecture and a quiescent current near 110 uA the undershoot and overshoot rows stay open,
 with 149 and 191 mV (ff_hot) as the best figures of a circuit that also settles.
 
+Ideal bound of the reducers
+---------------------------
+
+To see how far any reducer could take the present loop, ``make review-bound`` replaces both
+reducers with an ideal behavioural element and keeps every other cell as transistors, the
+amplifier and trim DAC from their schematics (review/bound.toml and the decks in review/bound).
+The element senses only what a transistor reducer could plausibly sense. Each side couples VOUT
+through 2 pF and reads the displacement current as a slope in V/us behind a first-order lag. A
+pfet_01v8 replica of the pass device at 1/1000, with its gate on OUT and its drain held at VOUT,
+gives the load current behind a lag of its own. The drive is zero inside a dead zone, then grows
+with the slope at a fixed gain divided by 1 + load / knee, is clamped, and passes a second pole.
+The undershoot side sinks it from OUT and the overshoot side pushes it into OUT. Each output is
+scaled down within 50 mV of its rail, so it can never drive OUT past VSS or VIN, and there is no
+rest current. Every number below is a ``.param`` of review/bound/spike_ideal.spice, which
+``make review-bound BOUND_AT="tau_first=4n,tau_second=2n"`` changes through ``signoff sim --at``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - ``tau_first``
+     - 3 ns
+     - first lag of the slope
+   * - ``tau_second``
+     - 1 ns
+     - second pole, on the drive
+   * - ``tau_load``
+     - 3 ns
+     - lag of the load sense
+   * - ``dead_zone``
+     - 0.05 V/us
+     - slope below which the drive is zero
+   * - ``gain_under``, ``gain_over``
+     - 20 pF, 120 pF
+     - drive per slope (uA per V/us) at no load
+   * - ``knee_under``, ``knee_over``
+     - 3 mA, 0.4 mA
+     - pass current that halves the gain
+   * - ``clamp``
+     - 100 uA
+     - largest drive
+   * - ``c_couple``
+     - 2 pF
+     - coupling capacitor of each side
+
+The figures below come from ``make review-bound`` at commit e4c4969 on 2026-12-24, run three
+times: with the values above (3 ns + 1 ns), with ``BOUND_AT="tau_first=4n,tau_second=2n"`` and
+with ``BOUND_AT="tau_first=6n,tau_second=2n"``. Each run takes about 20 s with ``-j 3``. The
+reference without reducers is ``signoff sim review/bound.toml load_step --corner tt,ss_cold,ff_hot
+--samples 0 -j 3 --at gain_under=0 --at gain_over=0`` at the same commit. For the 0 to 10 mA step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - First lag + second pole
+     - Undershoot (tt / ss_cold / ff_hot)
+     - Overshoot
+     - Extrema
+     - Settling
+   * - no reducers
+     - 270.0 / 232.0 / 285.8 mV
+     - 178.5 / 150.6 / 204.9 mV
+     - 4 / 7 / 3
+     - 0.94 / 0.86 / 0.98 us
+   * - 3 ns + 1 ns
+     - 83.3 / 65.4 / 95.2 mV
+     - 68.9 / 55.2 / 79.5 mV
+     - 1 / 1 / 1
+     - 0.82 / 0.77 / 0.85 us
+   * - 4 ns + 2 ns
+     - 95.6 / 112.2 / 95.5 mV
+     - 67.8 / 53.2 / 78.9 mV
+     - 45 / 80 / 21
+     - 0.82 / 0.77 / 0.85 us
+   * - 6 ns + 2 ns
+     - 102.1 / 122.2 / 97.4 mV
+     - 67.3 / 53.5 / 77.7 mV
+     - 37 / 58 / 23
+     - 0.82 / 0.76 / 0.84 us
+
+The same runs step the load to 1 mA and 3 mA (``step_current``). "Oscillates" marks a run in
+which VOUT did not return within 12 mV of 1.2 V at load, so the bench printed no spike figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - First lag + second pole
+     - Step
+     - Undershoot (tt / ss_cold / ff_hot)
+     - Overshoot
+     - Extrema
+   * - 3 ns + 1 ns
+     - 1 mA
+     - 38.3 / 30.6 / 43.1 mV
+     - 31.5 / 26.9 / 33.8 mV
+     - 1 / 1 / 1
+   * - 3 ns + 1 ns
+     - 3 mA
+     - 55.1 / 43.6 / 62.5 mV
+     - 44.6 / 36.5 / 49.4 mV
+     - 1 / 1 / 1
+   * - 4 ns + 2 ns
+     - 1 mA
+     - 38.2 / oscillates / 43.0 mV
+     - 30.3 / oscillates / 33.3 mV
+     - 1 / - / 1
+   * - 4 ns + 2 ns
+     - 3 mA
+     - oscillates / oscillates / 62.3 mV
+     - oscillates / oscillates / 48.1 mV
+     - - / - / 5
+   * - 6 ns + 2 ns
+     - 1 mA
+     - 38.1 / oscillates / 42.9 mV
+     - 30.4 / oscillates / 33.0 mV
+     - 21 / - / 1
+   * - 6 ns + 2 ns
+     - 3 mA
+     - 54.8 / oscillates / 62.0 mV
+     - 41.7 / oscillates / 48.4 mV
+     - 19 / - / 1
+
+In each oscillating run both drives sit near their clamp (81 to 95 uA) for as long as the load is
+on, and the oscillation stops once the load is released. The bench prints the swing over the last
+2 us at load (``swing_full_mv``): 69 mV (1 mA, ss_cold) and 110 and 146 mV (3 mA, tt and
+ss_cold) with 4 ns + 2 ns, and 95 and 187 mV (1 and 3 mA, ss_cold) with 6 ns + 2 ns. The
+frequency, 51 to 70 MHz, was read from the zero crossings in the waveform that each run writes
+(load_step.txt), with a short script that is not in the project.
+
+Phase margin and supply rejection are the same at every lag setting: 58.0 / 58.8 / 54.7 degrees
+at no load and 116.3 / 104.9 / 107.9 degrees at 10 mA (tt / ss_cold / ff_hot), and PSRR at
+100 kHz of at least 26.20 / 26.86 / 25.82 dB over 1.6 to 2.0 V, all met. The dead zone holds the
+element off at the operating point, so an AC analysis sees only its coupling capacitors and the
+replica gates. These two benches therefore do not test the element's own loop, and only the
+load step does. A copy of the psrr deck with an extra main tail of Ipass / 2000 added (not kept)
+gave 28.15 dB at ff_hot, 1.6 V, so the worst PSRR of this bound is set by the fixed 15 uA tail.
+
+Even the ideal element leaves 95 mV of undershoot and 80 mV of overshoot at ff_hot, so the
+60 mV rows stay out of reach in this loop whatever the reducers are built from. Of the three lag
+settings only the one with a 1 ns second pole is clean. With a 2 ns second pole, which is closer to what a transistor
+path gives (a 2 kOhm input resistor on 2 pF is already 4 ns), the same gains fire in bursts on
+the 10 mA edge and oscillate at 1 and 3 mA, so a transistor cut would need less gain or a wider
+dead zone and would land above these figures. The present cut's 183 mV of undershoot at ff_hot on
+the extracted core is about twice the clean ideal bound.
+
 How the reducers raise the amplifier's tail current
 ---------------------------------------------------
 
@@ -529,9 +676,51 @@ Failures met while building it:
 - The load sense of the undershoot reducer falls far faster than the pass current rises (a quarter
   at 1 mA, one hundredth at 10 mA), so its fitted exponent is 6.2 to 10, near its bound of 12.
 
-The model undershoots 14.6 to 17.6 % less than the transistors. The transistor undershoot comes in
+On the cut of that time the model undershot 14.6 to 17.6 % less than the transistors. The transistor undershoot comes in
 bursts (VOUT turns back up 30 ns into the edge and falls again), which the smooth lagged boost of the
 model does not reproduce, so its minimum is shallower.
+
+Model of the rebuilt reducers
+-----------------------------
+
+The model's reducer branch now carries both sides of the rebuilt cut: a slope current past a dead
+zone, with its gain, clamp and four equal lags, multiplied by a share that falls with the pass
+current (model/huldo_loop.va, spike reducers). The reducer bench holds OUT at the idle, 1 mA and
+10 mA gate levels and drives VOUT in ramps of 1, 4 and 15 V/us both ways, and the fit takes each
+side's parameters from those ramps alone. On the block bench the fitted boost is within 1.8 to
+3.5 % (undershoot side) and 4.5 to 8.0 % (overshoot side) of the transistors' at tt, ss_cold and
+ff_hot.
+
+In the load step the model then agrees with the extracted core within 20.05 / 13.03 / 15.13 % at
+tt / ss_cold / ff_hot (``signoff sim signoff/huldo.toml model --corner tt,ss_cold,ff_hot -j 3`` at
+commit 6aa743c, 129.8 / 108.8 / 157.3 mV against 162.4 / 125.1 / 185.4 mV), so the agreement row
+misses at tt by 0.05 %. With M24 added to the overshoot side (below) the same run gives 20.04 /
+13.03 / 15.33 %. The overshoot agrees within 1.6 to 2.8 %. The fit of the same model on the
+VSS-referred undershoot side of attempt 5 had agreed within 12.1 / 5.5 / 8.5 %.
+
+Where the gap comes from, found in scratch runs at tt on the transistors and on the model:
+
+- With the reducers off (BOOST_EN low, both reducer gains at zero in the model) the transistors
+  undershoot by 293.7 mV and the model by 241.7 mV, so most of the gap is in the loop, not the
+  reducer branch.
+- With the model's OUT forced to the transistors' OUT waveform, the model's VOUT falls by 292.2 mV
+  against 293.7 mV, so the pass device, the Miller branch and the output are right, and the
+  amplifier's drive of OUT is what differs.
+- The core's current into OUT during the step is 8 to 10 uA from 60 to 115 ns into the edge, where
+  the model's amplifier gives 13 uA. A step of FB 0.15 V below REF with OUT held gives 8.5 uA within
+  9 ns and then creeps to 12.5 uA at 200 ns, while the model reaches 14 uA along one 21 ns lag.
+  Steps of 10 mV, and of 50 mV above REF, follow the 21 ns lag in both; 50 mV below REF gives
+  3.6 uA within 9 ns (2.4 uA on the lag) and then falls behind it, so only the sinking direction,
+  which the undershoot needs, has the slow part. Adding 1 pF to the model's OUT, which slows OUT
+  about as much, gives 287 mV without the reducers.
+- Two changes were tried and dropped: a sink and a source limit fitted over a 0.6 V wide FB sweep
+  moved the model by 1 mV; a reducer case in which OUT steps from the idle to the full-load gate
+  level during a 4 V/us fall (so that the load division follows a moving pass current) made the
+  division softer and the agreement 22.5 %.
+
+The model's amplifier therefore needs a large-signal lag of its own, fitted from a step of the
+amplifier on its own, while its small-signal pole stays the one read from the AC run. That is the
+next step for the model's loop; until then signoff/pending lists the agreement row at tt.
 
 The planted fault that moves the model
 --------------------------------------
@@ -563,3 +752,77 @@ sign-off run gives 9.39 uVrms). The record gives 8.91 uVrms in the same band, an
 record, referred to the output by the loop's DC ratio, 9.00 uVrms. The record is 3.5 % under the
 .noise; the shortfall was not traced, and at 10 ms the record's lowest decade holds only a few
 cycles of 100 Hz.
+
+Overshoot push divided by the load
+----------------------------------
+
+The overshoot reducer of the previous cut raised its threshold with the load, so it gave under
+0.2 uA exactly when the overshoot starts, at full load. That replica is gone, and the push is divided
+instead. Without any division the overshoot side fired in bursts or held the 10 mA loop in a
+relaxation oscillation, as the ideal bound predicts for a dead zone alone (attempt 4).
+
+The division is a steering pair under the mirror output. M22 passes the push into OUT with its gate
+on a knee diode, and M23 dumps it to VSS with its gate on the pass gate itself, so the share that
+reaches OUT falls as the pass current rises, with no replica and no lag in the load sense. Three
+things went wrong on the way (doc/attempts/load_step_4.rst):
+
+- With a standard pfet pair the steering node needs about 0.65 V of gate drive at 50 uA and runs
+  into VIN, so the push stopped near 4 uA. The pair is now pfet_01v8_lvt.
+- With a symmetric lvt pair VOUT sat 26 mV high at ff_hot. At 85 C M23 leaked more than the
+  output's rest current, the steering node fell under OUT, and M22 then conducted backwards and drew
+  2.3 uA out of OUT. M23 is now a ninth of M22, and the knee diode is wider, so the steering node
+  stays above OUT at rest.
+- An hvt output after a standard diode has less gain than the diode itself below about 10 uA. The
+  mirror is now an lvt diode (W=0.42, L=1) driving a standard output at L=0.15, which gives about
+  the diode current at rest and ten to thirty times it above 3 uA.
+
+On the extracted core the overshoot fell from 184 / 156 / 210 to 125 / 116 / 142 mV (tt / ss_cold /
+ff_hot), and VOUT moves by at most 0.27 mV between BOOST_EN high and low.
+
+Steering node under OUT at no load and 85 C
+-------------------------------------------
+
+The CI run of commit 8fc78d5 gave 5.15 mV of output error at ff_hot, against 2.49 mV in the
+sign-off run of 7251d4e, with code 16 both trimmed and untrimmed. The error is at no load. There
+the pass device carries the divider's current with 0.21 V of gate drive at 85 C, so OUT sits at
+1.793 V, the amplifier's mirror load is in triode, and every current drawn out of OUT costs FB
+error. The overshoot reducer's M23 leaked more than M10's rest current at 85 C, STEER fell 15 mV
+under OUT, and M22, whose gate KNEE was 43 mV under OUT, conducted backwards and drew current out
+of OUT; FB stood 3.9 mV above REF. In a scratch copy of the extracted core with M22's OUT side cut
+the error was 2.50 mV; with BOOST_EN low it was 5.41 mV, since the enable gates only M10.
+
+- M23 as a standard pfet (W = 4.5 and 9) cut the error to 1.79 mV but moved the division's knee
+  so far that the 10 mA loop relaxed: overshoot 226 / 260 mV and 44 / 102 extrema at tt / ff_hot,
+  settling 2.5 us at ff_hot.
+- An lvt pfet M24 with its gate at VIN feeds STEER a leak that tracks M23's over temperature; when
+  cold both leaks vanish. Four times M23 gave 0.75 mV at ff_hot, but the excess it pushes into OUT
+  grows with OUT, and the core's output conductance at the 1 mA gate level at ff_hot went from
+  +0.58 to -0.57 uS, which the model fit refused and which would turn the amplifier's DC gain over.
+  Twice M23 gave 2.35 mV and +0.07 uS. Kept: M24 equal to M23, 3.71 mV and +0.32 uS, with
+  STEER 6 mV under OUT at no load at ff_hot instead of 15 mV.
+
+``signoff sim signoff/huldo.toml untrimmed load_step load_step_1ma load_step_3ma line_step
+boost_shift --corner tt,ss_cold,ff_hot -j 5`` on the extracted core with M24 drawn gives an
+untrimmed error of 1.85 / 2.55 / 3.72 mV at tt / ss_cold / ff_hot, undershoot 162.4 / 125.1 /
+184.7 mV, overshoot 125.3 / 115.7 / 141.8 mV, settling at most 1.01 us and the same extrema
+(7 / 9 / 11). At the crossing of ff, 85 C, 2.0 V and high passives the error falls from 6.10 to
+4.59 mV. The no-load point at 85 C stays the thin one: the same run's 20 mismatch samples at
+ff_hot reach 5.44 mV untrimmed, where the sign-off's mismatch run is at tt only.
+
+Undershoot input referred to VSS
+--------------------------------
+
+The undershoot reducer holds its input from VIN, so a line step reads as a load step. The new
+line-step bench shows the reducers adding 3.3 mV to a 1.6 to 2.0 V step at ss_cold. A rebuilt side
+with an nfet follower at its own Vgs above VSS, a 3 mA knee and 4.3 uA of rest current fixed that
+(0.013 mV added) and met its rest-current constraints, but it oscillated at a steady 1 mA at ss_cold
+on the extracted core, 120 mV peak to peak at 11 MHz, and its undershoot was 10 to 30 mV worse
+(doc/attempts/load_step_5.rst). With its output disconnected the regulator held 1 mA cleanly, and a
+lower knee did not help, so the present cut keeps the previous undershoot side and lists the line
+step and the reducers' rest current (15.5 uA against 10 uA).
+
+The underlying limit is the sensing lag. At 5 ns into the ramp VOUT has fallen only 4 mV, and to
+pass the slope current through 2 pF the input must hold within 1 to 2 mV, which needs about 1.5 mS
+of input conductance, some forty times what a follower gives at a microampere. Both sides respond
+after 10 to 15 ns, and a boost that arrives that late comes in bursts, which is why every extrema
+row stays open.

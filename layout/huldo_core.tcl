@@ -252,9 +252,10 @@ proc passives {name devices y} {
             set x [expr {$cx + $w / 2.0 + 0.3 + 3.0}]
             set ytop [expr {max($ytop, $cy + $l / 2.0 + 0.3)}]
         } else {
-            # the kit's res_high_po_0p35 cell at L 1.5: ends on metal1 1.75 um above and below its centre,
-            # its guard ring 1.0 um either side and 3.66 um above and below
+            # the kit's res_high_po_0p35 cell: ends on metal1 L/2 + 1.0 um above and below its centre,
+            # its guard ring 1.0 um either side and L/2 + 2.91 um above and below
             lassign $dev kind n l a b
+            set end [expr {$l / 2.0 + 1.0}]
             box values [g [+ $x 1.2]]um [g [+ $y 0.5]]um [g [+ $x 1.2]]um [g [+ $y 0.5]]um
             magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${name}_$n l $l
             # the cell lands near the box; take its centre from where it landed
@@ -263,14 +264,14 @@ proc passives {name devices y} {
             select clear
             set rx [expr {($bx1 + $bx2) * 0.0025}]
             set ry [expr {($by1 + $by2) * 0.0025}]
-            R m1 [+ $rx 0.125] [expr {$ry + 1.75 - 0.16}] [+ $rx 1.56] [expr {$ry + 1.75 + 0.16}]
-            R m1 [- $rx 1.56] [expr {$ry - 1.75 - 0.16}] [- $rx 0.125] [expr {$ry - 1.75 + 0.16}]
-            via1 [+ $rx 1.4] [+ $ry 1.75]; via2 [+ $rx 1.4] [+ $ry 1.75]
-            via1 [- $rx 1.4] [- $ry 1.75]; via2 [- $rx 1.4] [- $ry 1.75]
-            riser $name $a [+ $rx 1.4] [+ $ry 1.75]
-            riser $name $b [- $rx 1.4] [- $ry 1.75]
+            R m1 [+ $rx 0.125] [expr {$ry + $end - 0.16}] [+ $rx 1.56] [expr {$ry + $end + 0.16}]
+            R m1 [- $rx 1.56] [expr {$ry - $end - 0.16}] [- $rx 0.125] [expr {$ry - $end + 0.16}]
+            via1 [+ $rx 1.4] [+ $ry $end]; via2 [+ $rx 1.4] [+ $ry $end]
+            via1 [- $rx 1.4] [- $ry $end]; via2 [- $rx 1.4] [- $ry $end]
+            riser $name $a [+ $rx 1.4] [+ $ry $end]
+            riser $name $b [- $rx 1.4] [- $ry $end]
             set x [expr {$rx + 2.2 + 2.0}]
-            set ytop [expr {max($ytop, $ry + 3.66)}]
+            set ytop [expr {max($ytop, $ry + $end + 1.91)}]
         }
     }
     # the channel's metal3 keeps 1.34 um from the capacitors (capm.11)
@@ -453,31 +454,37 @@ proc spike_under_rows {} {
 proc spike_over_rows {} {
     set n {
         {M1 nfet_01v8_lvt 16 0.5 4 o.GATE NB o.INPUT}
-        {M2 nfet_01v8_lvt 2 1 1 o.INPUT o.GATE VSS}
-        {M3 nfet_01v8_lvt 2 1 1 o.CASCODE o.GATE VSS}
+        {M2 nfet_01v8_lvt 8 1 2 o.INPUT o.GATE VSS}
+        {M3 nfet_01v8_lvt 8 1 2 o.CASCODE o.GATE VSS}
         {M11 nfet_01v8_lvt 16 0.5 4 o.COPY NB o.CASCODE}
         {M6 nfet_01v8_lvt 4 4 1 o.SOURCE NB VSS}
+        {M21 nfet_01v8_lvt 2 4 1 o.KNEE NB VSS}
         {M13 nfet_01v8_lvt 0.42 20 1 o.KEEP NB VSS}
         {M17 nfet_01v8 0.42 0.15 1 o.BOOST_N BOOST_EN VSS}
     }
     place over_n n $n
     set p {
-        {M4 pfet_01v8 4 2 1 o.GATE o.SOURCE VIN}
+        {M4 pfet_01v8 2 2 1 o.GATE o.SOURCE VIN}
         {M5 pfet_01v8 2 2 1 o.SOURCE o.SOURCE VIN}
-        {M7 pfet_01v8 4.5 2 1 o.COPY o.SOURCE VIN}
+        {M7 pfet_01v8 3 2 1 o.COPY o.SOURCE VIN}
         {M14 pfet_01v8 0.42 0.5 1 o.KEEP o.KEEP o.REPLICA}
-        {M16 pfet_01v8 1 0.15 1 o.REPLICA o.REPLICA VIN}
+        {M16 pfet_01v8_lvt 0.42 1 1 o.REPLICA o.REPLICA VIN}
         {M15 pfet_01v8 4.2 0.5 1 VSS o.KEEP o.COPY}
-        {M12 pfet_01v8 1.2 0.15 1 o.COPY OUT VIN}
-        {M9 pfet_01v8 1 0.15 1 o.COPY o.COPY VIN}
-        {M10 pfet_01v8_hvt 12 0.15 2 OUT o.COPY o.ENABLED}
+        {M9 pfet_01v8_lvt 0.42 1 1 o.COPY o.COPY VIN}
+        {M10 pfet_01v8 18 0.15 3 o.STEER o.COPY o.ENABLED}
         {M18 pfet_01v8 0.84 0.15 1 o.BOOST_N BOOST_EN VIN}
         {M19 pfet_01v8 8 0.15 2 o.ENABLED o.BOOST_N VIN}
+        {M20 pfet_01v8 36 0.15 9 o.KNEE o.KNEE VIN}
+        {M22 pfet_01v8_lvt 40 0.35 8 OUT o.KNEE o.STEER}
+        {M23 pfet_01v8_lvt 4.5 0.35 1 VSS OUT o.STEER}
+        {M24 pfet_01v8_lvt 4.5 0.35 1 o.STEER VIN VIN}
     }
     place over_p p $p
     set c {
         {cap C1A 22 22 VOUT o.COUPLE}
         {cap C1B 22 22 VOUT o.COUPLE}
+        {cap C1C 22 22 VOUT o.COUPLE}
+        {cap C1D 22 22 VOUT o.COUPLE}
         {cap C2 10 10 o.SOURCE VIN}
         {res R1 1.5 o.COUPLE o.INPUT}
     }

@@ -229,39 +229,51 @@ KNEE = 0.05
 
 
 def reducer_response(params, time_points, slope, load):
-    """The model's boost (huldo_loop.va, spike reducers) for a slope in V/us, by exact steps of the lag chain."""
-    states = np.zeros(LAGS)
+    """The model's boost (huldo_loop.va, spike reducers) for slopes in V/us, by exact steps of the lag chain.
+    slope holds one ramp, or one ramp a row with load holding each row's pass current."""
+    single = np.ndim(slope) == 1
+    slope = np.atleast_2d(slope)
+    load = np.broadcast_to(np.asarray(load, float), (slope.shape[0],))
+    states = np.zeros((LAGS, slope.shape[0]))
     each = params["tau"] / LAGS
-    output = np.zeros(len(time_points))
+    last = np.zeros((len(time_points), slope.shape[0]))
     for k in range(1, len(time_points)):
-        step = time_points[k] - time_points[k - 1]
-        decay = math.exp(-step / each)
-        driving = slope[k - 1]
+        decay = math.exp(-(time_points[k] - time_points[k - 1]) / each)
+        driving = slope[:, k - 1]
         for stage in range(LAGS):
-            previous = states[stage]
+            previous = states[stage].copy()
             states[stage] = driving + (previous - driving) * decay
             driving = 0.5 * (previous + states[stage])
-        drive = params["gain"] * KNEE * softplus((states[-1] - params["threshold"]) / KNEE)
-        share = 1 / (1 + (max(load, 1e-9) / params["half"]) ** params["power"])
-        output[k] = params["limit"] * math.tanh(drive / params["limit"]) * share
-    return output
+        last[k] = states[-1]
+    share = 1 / (1 + (np.maximum(load, 1e-9) / params["half"]) ** params["power"])
+    drive = params["gain"] * KNEE * softplus((last - params["threshold"]) / KNEE)
+    output = params["limit"] * np.tanh(drive / params["limit"]) * share
+    output[0] = 0.0
+    return output[:, 0] if single else output.T
 
 
-def fit_reducer(cases):
-    """cases: (time, slope in V/us, pass current, measured boost) for each ramp; the fit runs on a 0.5 ns grid."""
-    grids = []
-    for time_points, slope, load, boost in cases:
-        grid = np.arange(time_points[0], time_points[-1], 0.5e-9)
-        grids.append((grid, np.interp(grid, time_points, slope), load, np.interp(grid, time_points, boost)))
-    peak = max(float(np.max(boost)) for *_, boost in grids)
+def fit_reducer(cases, name="reducer"):
+    """cases: (time, slope in V/us, pass current, measured boost) for each ramp; the fit runs on a 0.5 ns grid.
+    name is the side, as the error messages give it."""
+    time_points = cases[0][0]
+    grid = np.arange(time_points[0], time_points[-1], 0.5e-9)
+    slopes = np.array([np.interp(grid, t, slope) for t, slope, _, _ in cases])
+    loads = np.array([load for _, _, load, _ in cases])
+    boosts = np.array([np.interp(grid, t, boost) for t, _, _, boost in cases])
+    if not np.all(np.isfinite(boosts)) or not np.all(np.isfinite(slopes)):
+        raise FitError(f"the {name} boost holds values that are not finite")
+    peak = float(np.max(boosts))
+    if peak < 1e-6:
+        raise FitError(f"the {name} gives under 1 uA on every ramp")
+    if -float(np.min(boosts)) > 0.5 * peak:
+        raise FitError(f"the {name} boost runs from {1e6 * np.min(boosts):.3g} to {1e6 * peak:.3g} uA, so its sense is wrong")
 
     def residual(point):
         params = dict(zip(REDUCER_BOUNDS, point))
-        return np.concatenate([(reducer_response(params, grid, slope, load) - boost) / peak
-                               for grid, slope, load, boost in grids])
+        return ((reducer_response(params, grid, slopes, loads) - boosts) / peak).ravel()
 
     start = {"gain": peak / 3, "threshold": 0.5, "limit": peak * 1.2, "tau": 10e-9, "half": 0.5e-3, "power": 1.5}
-    return fit("reducer boost", residual, REDUCER_BOUNDS, start)
+    return fit(f"{name} boost", residual, REDUCER_BOUNDS, start)
 
 
 # Noise
@@ -417,33 +429,30 @@ def main():
 
     # spike reducers
     corner.run("reducer", {f"gate_{level}": gate for level, gate in gates.items()})
-    table = read_table(folder / "reducer_out.txt", 10)
+    table = read_table(folder / "reducer_out.txt", 17)
     time_points = table[:, 0]
     rest = np.searchsorted(time_points, 0.19e-6)
     ramp = (time_points > 0.21e-6) & (time_points < 0.39e-6)
     # both coupling capacitors hang on the sense input, which ramps at 1 V/us in the first case
     model["csense"] = abs(float(np.median(table[ramp, 1]))) / 1e6
-    def slope_of(value):
-        end = 0.2e-6 + 0.2 / abs(value) * 1e-6
+    def slope_of(value, depth=0.2):
+        end = 0.2e-6 + depth / abs(value) * 1e-6
         return np.where((time_points >= 0.2e-6) & (time_points < end), value, 0.0)
-    levels = {"idle": gates["idle"], "mid": gates["mid"], "full": gates["full"]}
-    loads = {level: float(pass_current(law, corner.vdd - gate, corner.vdd - 1.2, corner.ut)) for level, gate in levels.items()}
-    falls = [(2, -1, "idle"), (3, -4, "idle"), (4, -15, "idle"), (5, -4, "mid"), (6, -4, "full")]
-    cases = [(time_points, -slope_of(value), loads[level], -(table[:, column] - table[rest, column]))
-             for column, value, level in falls]
-    under, under_error = fit_reducer(cases)
+    loads = {level: float(pass_current(law, corner.vdd - gate, corner.vdd - 1.2, corner.ut)) for level, gate in gates.items()}
+
+    # columns of reducer_out.txt: slope, gate level and depth of each case, falls then rises
+    falls = [(2, -1, "idle", 0.2), (3, -4, "idle", 0.2), (4, -15, "idle", 0.2), (5, -15, "idle", 0.4), (6, -4, "mid", 0.2),
+             (7, -4, "full", 0.2), (8, -15, "mid", 0.2), (9, -15, "full", 0.2)]
+    rises = [(10, 1, "idle"), (11, 4, "idle"), (12, 15, "idle"), (13, 4, "mid"), (14, 1, "full"), (15, 4, "full"),
+             (16, 15, "full")]
+    cases = [(time_points, -slope_of(value, depth), loads[level], -(table[:, column] - table[rest, column]))
+             for column, value, level, depth in falls]
+    under, under_error = fit_reducer(cases, "undershoot reducer")
     model.update({f"under_{key}": value for key, value in under.items()})
-    rises = [(7, 1), (8, 4), (9, 15)]
-    over_boost = [table[:, column] - table[rest, column] for column, _ in rises]
-    over_peak = max(float(np.max(boost)) for boost in over_boost)
-    if over_peak < 1e-6:
-        # the overshoot reducer gives no current worth a fit, so the model carries none
-        model.update({"over_gain": 0.0, "over_limit": 1e-6})
-        over_error = 0.0
-    else:
-        cases = [(time_points, slope_of(value), loads["full"], boost) for (_, value), boost in zip(rises, over_boost)]
-        over, over_error = fit_reducer(cases)
-        model.update({f"over_{key}": value for key, value in over.items()})
+    cases = [(time_points, slope_of(value), loads[level], table[:, column] - table[rest, column])
+             for column, value, level in rises]
+    over, over_error = fit_reducer(cases, "overshoot reducer")
+    model.update({f"over_{key}": value for key, value in over.items()})
 
     # noise at 10 mA
     text = corner.run("noise")
@@ -487,7 +496,8 @@ def main():
         "transistor_noise_uvrms": transistor_noise,
         "pass_fit_error_pct": 100 * law_error,
         "amp_fit_error_ua": amplifier_error,
-        "reducer_fit_error_pct": 100 * under_error,
+        "under_fit_error_pct": 100 * under_error,
+        "over_fit_error_pct": 100 * over_error,
         "amp_gain_db": 20 * math.log10(dynamic["gm"] / dynamic["gout"]),
         "bench_s": time.time() - started,
     }

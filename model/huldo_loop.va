@@ -117,7 +117,7 @@ module huldo_loop(VIN, VSS, REF, VOUT);
         I(OVER4, VSS) <+ V(OVER4, VSS) - V(OVER3, VSS);
         I(OVER4, VSS) <+ ddt(0.25 * over_tau * V(OVER4, VSS));
 
-        // boost with its clamp, faded as the load sense replica takes its share
+        // dead zone, clamp, then division by the pass current; undershoot sinks OUT, overshoot pushes it
         drive = under_gain * knee * softplus((V(UNDER4, VSS) - under_threshold) / knee);
         load_share = 1.0 / (1.0 + pow(max(i_pass, 1e-9) / under_half, under_power));
         i_under = under_limit * tanh(drive / under_limit) * load_share;

@@ -16,6 +16,8 @@ CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 
 LOAD_STEP_FIGURES = ["undershoot_mv", "overshoot_mv", "settle_us", "extrema", "ripple_mv"]
+LINE_STEP_FIGURES = ["idle_on_mv", "idle_off_mv", "full_on_mv", "full_off_mv", "added_mv"]
+BOOST_SHIFT_FIGURES = ["idle_shift_mv", "full_shift_mv", "shift_mv"]
 
 # case: {figure: (value, tolerance)}; None as a value means the figure must not be printed
 EXPECTED = {
@@ -69,26 +71,40 @@ EXPECTED = {
     "core_gain_never_crosses": {"gain_db": (None, 0), "offset_mv": (None, 0)},
     "reducer_known": {"under_rest_ua": (0.02, 0.001), "over_rest_ua": (0.005, 0.001), "under_supply_ua": (10, 0.01),
                       "over_supply_ua": (6.5, 0.01), "under_5ns_ua": (5, 0.01), "under_10ns_ua": (30, 0.01),
-                      "under_20ns_ua": (60, 0.01), "under_peak_ua": (80, 0.01), "under_after_ua": (1.01, 0.001),
-                      "over_5ns_ua": (2, 0.01), "over_10ns_ua": (10, 0.01), "over_20ns_ua": (25, 0.01), "over_peak_ua": (45, 0.01),
+                      "under_20ns_ua": (60, 0.01), "under_50ns_ua": (40, 0.01), "under_peak_ua": (80, 0.01), "under_after_ua": (1.01, 0.001),
+                      "over_5ns_ua": (2, 0.01), "over_10ns_ua": (10, 0.01), "over_20ns_ua": (25, 0.01), "over_50ns_ua": (38, 0.01),
+                      "over_peak_ua": (45, 0.01),
                       "over_after_ua": (1.6, 0.001), "under_wrong_edge_ua": (1, 0.001), "over_wrong_edge_ua": (0.5, 0.001),
                       "under_off_ua": (0.4, 0.001), "over_off_ua": (0.3, 0.001)},
     "reducer_swapped_edges": {"under_5ns_ua": (0.02, 0.001), "under_10ns_ua": (0.02, 0.001), "under_20ns_ua": (0.02, 0.001),
-                              "under_peak_ua": (0.02, 0.001), "under_after_ua": (0.02, 0.001), "over_5ns_ua": (0.005, 0.001),
-                              "over_10ns_ua": (0.005, 0.001), "over_20ns_ua": (0.005, 0.001), "over_peak_ua": (0.005, 0.001),
+                              "under_50ns_ua": (0.02, 0.001), "under_peak_ua": (0.02, 0.001), "under_after_ua": (0.02, 0.001),
+                              "over_5ns_ua": (0.005, 0.001), "over_10ns_ua": (0.005, 0.001), "over_20ns_ua": (0.005, 0.001),
+                              "over_50ns_ua": (0.005, 0.001), "over_peak_ua": (0.005, 0.001),
                               "over_after_ua": (0.005, 0.001), "under_wrong_edge_ua": (80, 0.01), "over_wrong_edge_ua": (45, 0.01)},
-    "reducer_late_burst": {"under_20ns_ua": (35, 0.01), "under_peak_ua": (70, 0.01), "over_peak_ua": (50, 0.01),
+    "reducer_late_burst": {"under_20ns_ua": (35, 0.01), "under_50ns_ua": (25, 0.01), "under_peak_ua": (70, 0.01),
+                           "over_50ns_ua": (28, 0.01), "over_peak_ua": (50, 0.01),
                            "under_wrong_edge_ua": (0.02, 0.001), "over_wrong_edge_ua": (0.005, 0.001),
                            "under_off_ua": (0.6, 0.001), "over_off_ua": (0.5, 0.001)},
     "reducer_wrong_sign": {"under_rest_ua": (-0.02, 0.001), "under_supply_ua": (-10, 0.01), "under_5ns_ua": (-5, 0.01),
-                           "under_20ns_ua": (-60, 0.01), "under_peak_ua": (-0.02, 0.001), "over_20ns_ua": (-25, 0.01),
+                           "under_20ns_ua": (-60, 0.01), "under_50ns_ua": (-40, 0.01), "under_peak_ua": (-0.02, 0.001), "over_20ns_ua": (-25, 0.01),
+                           "over_50ns_ua": (-38, 0.01),
                            "over_peak_ua": (0, 0.001), "under_off_ua": (0.4, 0.001), "over_off_ua": (0.3, 0.001)},
+    "line_step_known": {"idle_on_mv": (30, 0.01), "idle_off_mv": (22, 0.01), "full_on_mv": (31, 0.01), "full_off_mv": (28, 0.01),
+                        "added_mv": (8, 0.01)},
+    "line_step_full_worse": {"idle_on_mv": (12, 0.01), "idle_off_mv": (14, 0.01), "full_on_mv": (26, 0.01), "full_off_mv": (21, 0.01),
+                             "added_mv": (5, 0.01)},
+    "line_step_not_regulating": {name: (None, 0) for name in LINE_STEP_FIGURES},
+    "line_step_short_run": {name: (None, 0) for name in LINE_STEP_FIGURES},
+    "boost_shift_known": {"idle_shift_mv": (0.5, 0.01), "full_shift_mv": (-1.5, 0.01), "shift_mv": (1.5, 0.01)},
+    "boost_shift_idle_worse": {"idle_shift_mv": (-2.0, 0.01), "full_shift_mv": (0.8, 0.01), "shift_mv": (2.0, 0.01)},
+    "boost_shift_not_regulating": {name: (None, 0) for name in BOOST_SHIFT_FIGURES},
+    "boost_shift_short_run": {name: (None, 0) for name in BOOST_SHIFT_FIGURES},
 }
 # cases whose input is missing or garbled, so that ngspice must report an error
 MUST_FAIL = ["startup_missing_ready", "load_step_missing_out", "loop_missing_vout", "leakage_missing_divider", "slope_missing_gain",
              "comparator_missing_strobe", "comparator_stuck", "fbswitch_missing_plot", "fbswitch_missing_current",
              "cosim_missing_strobe", "cosim_never_ready", "reducer_missing_vector", "reducer_short_run",
-             "core_gain_missing_load"]
+             "core_gain_missing_load", "line_step_missing_vector", "boost_shift_missing_vector"]
 
 
 def figures(text):
@@ -442,20 +458,32 @@ def model_amplifier():
 
 def model_reducer():
     fit = load_fit()
-    params = {"gain": 25e-6, "threshold": 0.7, "limit": 80e-6, "tau": 16e-9, "half": 0.8e-3, "power": 2.0}
-    time_points = np.arange(0, 300e-9, 0.5e-9)
+    params = {"gain": 8e-6, "threshold": 0.3, "limit": 45e-6, "tau": 20e-9, "half": 1.5e-3, "power": 0.7}
+    time_points = np.arange(0, 400e-9, 0.5e-9)
     cases = []
-    for slope, load in [(1, 80e-6), (4, 80e-6), (15, 80e-6), (4, 1e-3)]:
+    for slope, load in [(1, 80e-6), (4, 80e-6), (15, 80e-6), (40, 80e-6), (4, 1e-3), (15, 1e-3), (4, 10e-3), (15, 10e-3)]:
         ramp = np.where((time_points >= 20e-9) & (time_points < 20e-9 + 0.2 / slope * 1e-6), slope, 0.0)
         cases.append((time_points, ramp, load, fit.reducer_response(params, time_points, ramp, load)))
     got, error = fit.fit_reducer(cases)
-    wrong = [key for key in ["tau"] if not close(got[key], params[key], 0.05)]
     if error > 0.01:
         return False, f"the fitted boost misses the known one by {100 * error:.2f} % of its peak"
+    wrong = [key for key in params if not close(got[key], params[key], 0.1)]
+    if wrong:
+        return False, f"{wrong[0]} = {got[wrong[0]]:.4g} against {params[wrong[0]]:.4g}"
     late = fit.reducer_response(params, time_points, cases[1][1], 80e-6)
-    if np.argmax(late) * 0.5e-9 < 30e-9:
+    if np.argmax(late) * 0.5e-9 < 40e-9:
         return False, "the boost peaks before its lag"
-    return not wrong, "boost within 1 % of its peak, lag within 5 %" if not wrong else f"{wrong[0]} = {got[wrong[0]]:.4g}"
+    full = fit.reducer_response(params, time_points, cases[1][1], 10e-3)
+    if not 0.15 < np.max(full) / np.max(late) < 0.3:
+        return False, f"10 mA leaves {np.max(full) / np.max(late):.3f} of the idle boost"
+    for garble, words in [(lambda boost: -boost, "a boost of the wrong sense"),
+                          (lambda boost: np.where(np.arange(len(boost)) == 100, np.nan, boost), "a boost with a missing sample")]:
+        try:
+            fit.fit_reducer([(t, ramp, load, garble(boost)) for t, ramp, load, boost in cases])
+            return False, f"{words} was fitted"
+        except fit.FitError:
+            pass
+    return True, "every reducer parameter within 10 %, load division and lag kept, reversed and broken boosts refused"
 
 
 def model_noise():

@@ -7,8 +7,11 @@ error-amplifier offset with a 5-bit successive-approximation search, and two RC-
 spike reducers raise the amplifier's drive while the output steps (dynamic biasing). The
 undershoot reducer's current is the tail of an extra REF-side input device whose drain pulls the
 pass gate down, and the overshoot reducer pushes the gate up through a mirror of its own, so the
-main pair's tail and gain stay put. The input pair is a pair of self-cascodes, which gives 47 to
-52 dB of DC gain over the corners with the pass device at 1 mA (44 at 10 mA at ss_cold).
+main pair's tail and gain stay put. Each reducer's gain is divided by the pass current: the
+undershoot side reads it from a replica of the pass device, and the overshoot side steers its push
+away from the gate through a device whose own gate is the pass gate. The input pair is a pair of
+self-cascodes, which gives 47 to 53 dB of DC gain over the corners with the pass device at 1 mA
+(44 at 10 mA at ss_cold).
 
 ```
                       VIN
@@ -45,13 +48,15 @@ The tests are the ones CI runs, which build from source and sign off every confi
     bash .ci/run
 
 Other benches run one at a time by name, for example
-`signoff sim signoff/huldo.toml load_step --corner tt`: untrimmed, load_step, noise, psrr, loop,
-model, logic, flow, and the block benches comparator, fbswitch, leakage, reducer and cosim.
+`signoff sim signoff/huldo.toml load_step --corner tt`: untrimmed, load_step, load_step_1ma,
+load_step_3ma, line_step, boost_shift, noise, psrr, loop, model, logic, flow, and the block benches
+comparator, fbswitch, leakage, reducer and cosim.
 `make datasheet-plots RUN="..."` redraws the datasheet's curves and table from a whole sign-off
 run. Records too long for CI are make targets whose results are in doc/design_notes.rst and
 doc/design_review.rst: `make model-records` (10 ms of output noise on the model),
 `make trim-record` (10,000 calibrations on the logic bench's behavioural amplifier),
-`make review-runs`, `make review-crossings`, `make review-margins` and `make review-mismatch`
+`make review-runs`, `make review-crossings`, `make review-bound` (both reducers replaced by an
+ideal element), `make review-margins` and `make review-mismatch`
 (200 transistor samples, about an hour on 8 cores).
 
 `signoff` is a tool that the project needs: it is the sign-off command of the machine, and CI
@@ -61,63 +66,80 @@ in SIGNOFF OPEN, and signoff/pending lists each open item with its reason.
 
 ## Results
 
-Figures from `signoff run` of commit 7251d4e on 2026-12-24 on both configurations (the sign-off
-run). `bash .ci/run` in a fresh clone of commit 63fa754 with an empty HOME then passed in 10 min
-44 s on this 8-core machine and gave the same values.csv for both configurations; the commits
-after it change only documents. "Extracted" means the core (amplifier, trim DAC and both
+Figures from the CI run of commit f1bf682 on 2026-12-25: `bash .ci/run` in a fresh clone with an
+empty HOME, which ran `signoff run` on both configurations and the project's tests and passed in
+15 min 28 s on this 8-core machine. `bash .ci/run` in a fresh clone of commit 7873cea, which adds
+only documents and the datasheet table's row list, then passed in 17 min 37 s and gave the same
+values.csv for both configurations. "Extracted" means the core (amplifier, trim DAC and both
 reducers) as drawn in layout/huldo_core.tcl and extracted with its wiring capacitance, with the
 other blocks as schematics and the logic in d_cosim; signoff's own table calls these figures "on
 the schematic", which signoff/pending lists as a tool item. Per-corner figures are in the datasheet.
 
 | Row | Limit | Worst | Where | Source | Margin | Status |
 |---|---|---|---|---|---|---|
-| Output error after start-up, typical | at most 12 mV | 1.88 mV | tt | extracted | 10.1 mV | met |
-| Output error after start-up, every corner | at most 12 mV | 2.55 mV | ss_cold | extracted | 9.45 mV | met |
-| Output error after trim, 0 to 10 mA | at most 6 mV | 2.55 mV | ss_cold | extracted | 3.45 mV | met |
-| Output error after trim, 20 mismatch samples | at most 6 mV | 2.75 mV | tt sample 3 | extracted | 3.25 mV | met |
-| Output error before trim (code 16) | printed | 1.88 to 2.55 mV | every corner | extracted | | measured |
+| Output error after start-up, typical | at most 12 mV | 1.85 mV | tt | extracted | 10.2 mV | met |
+| Output error after start-up, every corner | at most 12 mV | 3.72 mV | ff_hot | extracted | 8.28 mV | met |
+| Output error after trim, 0 to 10 mA | at most 6 mV | 3.72 mV | ff_hot | extracted | 2.28 mV | met |
+| Output error after trim, 20 mismatch samples | at most 6 mV | 3.23 mV | tt sample 6 | extracted | 2.77 mV | met |
+| Output error before trim (code 16) | printed | 1.85 to 3.72 mV | every corner | extracted | | measured |
 | Enable to calibration done and output within 1 % | at most 30 us | 17.5 us | every corner | extracted | 12.5 us | met |
-| No-load quiescent current | at most 120 uA | 108.5 uA, 110.1 uA with the logic | tt | extracted, flow | 9.9 uA | met |
-| Undershoot, 0 to 10 mA in 0.3 us | at most 60 mV | 182.8 mV | ff_hot | extracted | -122.8 mV | missed, pending |
-| Overshoot, 10 to 0 mA in 0.3 us | at most 60 mV | 210.3 mV | ff_hot | extracted | -150.3 mV | missed, pending |
+| No-load quiescent current | at most 120 uA | 107.6 uA, 109.2 uA with the logic | tt | extracted, flow | 10.8 uA | met |
+| Undershoot, 0 to 10 mA in 0.3 us | at most 60 mV | 184.7 mV (162.4 tt, 125.1 ss_cold) | ff_hot | extracted | -124.7 mV | missed, pending |
+| Overshoot, 10 to 0 mA in 0.3 us | at most 60 mV | 141.8 mV (125.3 tt, 115.7 ss_cold) | ff_hot | extracted | -81.8 mV | missed, pending |
 | Output noise, 100 Hz to 100 kHz, 10 mA | at most 60 uVrms | 10.8 uVrms | ff_hot | extracted | 49.2 uVrms | met |
 | PSRR at 100 kHz, 10 mA, 1.6 to 2.0 V | at least 25 dB | 25.65 dB | ff_hot, 1.6 V | extracted | 0.65 dB | met |
-| Phase margin, 0 and 10 mA | at least 50 deg | 53.6 deg | ff_hot, no load | extracted | 3.6 deg | met |
-| Model undershoot against the transistors | at most 20 % | 18.1 % | ss_cold | model | 1.9 % | met |
+| Phase margin, 0 and 10 mA | at least 50 deg | 55.5 deg | ff_hot, no load | extracted | 5.5 deg | met |
+| Model undershoot against the transistors | at most 20 % | 20.04 % (13.03 ss_cold, 15.33 ff_hot) | tt | model | -0.04 % | missed, pending |
 | Logic bench failures | 0 | 0 | | RTL in Icarus | | met |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus | | met |
 | Routing and antenna violations of the logic | 0 | 0 | | routed logic | | met |
 | Worst setup or hold slack, slow and fast, 5 % derate | at least 0 ns | 0.22 ns | fast, hold | routed logic | 0.22 ns | met |
 | Amplifier DC gain, FB to OUT at 1 mA (drawn core) | at least 46 dB | 46.9 dB | ss_cold | extracted | 0.9 dB | met |
-| Undershoot, stretch | at most 40 mV | 182.8 mV | ff_hot | extracted | | missed (stretch) |
+| Undershoot, stretch | at most 40 mV | 184.7 mV | ff_hot | extracted | | missed (stretch) |
 | Output noise, stretch | at most 30 uVrms | 10.8 uVrms | ff_hot | extracted | | met (stretch) |
 
 The project's own rows:
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Settling after each load edge into 6 mV | at most 2 us | 1.00 us | ff_hot | extracted | met |
-| Settling, 20 mismatch samples | at most 2 us | 0.98 us | tt sample 16 | extracted | met |
-| VOUT extrema beyond 6 mV after each edge | at most 2 | 7 | ss_cold | extracted | missed, pending |
-| Extrema, 20 mismatch samples | at most 2 | 5 | every sample | extracted | missed, pending |
+| Settling after each 10 mA edge into 6 mV | at most 2 us | 1.01 us | ff_hot | extracted | met |
+| Settling, 20 mismatch samples | at most 2 us | 1.02 us | tt sample 8 | extracted | met |
+| Extrema beyond 6 mV after each 10 mA edge | at most 2 | 11 (7 tt, 9 ss_cold) | ff_hot | extracted | missed, pending |
+| Extrema, 20 mismatch samples | at most 2 | 9 (5 at best) | tt sample 7 | extracted | missed, pending |
 | Steady ripple at 10 mA and no load, corners and samples | at most 2 mV | 0 mV | | extracted | met |
+| Extrema after the 0 to 1 mA edges | at most 2 | 24 (8 tt, 9 ss_cold) | ff_hot | extracted | missed, pending |
+| Ripple after the 1 mA edges | at most 2 mV | 0.002 mV | ss_cold | extracted | met |
+| Extrema after the 0 to 3 mA edges | at most 2 | 12 (7 tt, 11 ss_cold) | ff_hot | extracted | missed, pending |
+| Ripple after the 3 mA edges | at most 2 mV | 0.001 mV | ss_cold | extracted | met |
+| Line step 1.6 to 2.0 V in 1 us and back, reducers enabled minus disabled | at most 1 mV | 3.27 mV (1.32 tt, 0 ff_hot) | ss_cold | extracted | missed, pending |
+| VOUT shift when BOOST_EN falls | at most 1 mV | 0.24 mV (0.35 over 20 samples at tt) | ff_hot | extracted | met |
 | Pass leak with its gate at VIN, share of the divider current | at most 50 % | 7.6 % | ff_hot | schematic leaves | met |
 | Comparator decision on 1 mV at the calibration level | at most 250 ns | 186.5 ns | ss_cold | schematic | met |
 | Wrong comparator decisions | 0 | 0 | every corner | schematic | met |
-| Worst droop over one readout frame | at most 60 mV | 157.5 mV | ff_hot | model | missed, pending |
-| Worst settling over one readout frame | at most 2 us | 0.98 us | ff_hot | model | met |
+| Worst droop over one readout frame | at most 60 mV | 156.4 mV | ff_hot | model | missed, pending |
+| Worst settling over one readout frame | at most 2 us | 0.88 us | ff_hot | model | met |
 
-The drawn core (signoff/huldo_core.toml, kind analog) ends in SIGNOFF PASS: DRC clean, LVS
-matched, 37,889 um2, 2,248 fF of wiring capacitance. The regulator (signoff/huldo.toml) ends in
-SIGNOFF OPEN. Undershoot, overshoot, the extrema rows and the frame's droop stay open after three
-recorded design attempts (doc/design_notes.rst): a fast linear slope drive oscillates at 10 mA,
-and one with little rest current fires in bursts. The self-cascode pair, which met the gain row
-and cut the trimmed error at ff_hot from 5.96 to 2.49 mV, made undershoot and overshoot about 8 mV
-worse and took 3.1 degrees of phase margin and 0.2 dB of PSRR at ff_hot (doc/design_notes.rst,
-amplifier gain). The four planted faults are caught: the isolation gate's two controls swapped in
-the assembly fail the typical output-error row, the Miller capacitor typed a tenth of its size
-makes the model's frame settle in 4.89 us against 2 us, one input-pair finger drawn on the other
-side fails LVS, and the comparator decision inverted in the logic gives 505 bench failures.
+Against the previous sign-off run (commit 7251d4e) the rebuilt reducers cut the overshoot from
+184 / 156 / 210 to 125 / 116 / 142 mV at tt / ss_cold / ff_hot and left the undershoot at
+162 / 125 / 185 mV (162 / 124 / 183 before); the records are doc/attempts/load_step_4.rst to
+load_step_6.rst. The ideal bound in this loop (`make review-bound`, both reducers replaced by an
+ideal element with a 3 ns lag and a 1 ns second pole) is 83 / 65 / 95 mV of undershoot and
+69 / 55 / 80 mV of overshoot; with a 2 ns second pole it fires in bursts. The present reducers
+respond after 10 to 15 ns, which is why both spike rows and every extrema row stay open. The
+output error at ff_hot rose from 2.49 to 3.72 mV: at no load and 85 C the overshoot reducer's
+steering node sits a few millivolts under OUT and draws a little current out of it (doc/design_notes.rst,
+Steering node under OUT at no load and 85 C).
+
+The drawn core (signoff/huldo_core.toml, kind analog) ends in SIGNOFF PASS: DRC clean, LVS matched
+(89 devices, 15 ports), 40,795 um2, 2,467 fF of wiring capacitance. The regulator
+(signoff/huldo.toml) ends in SIGNOFF OPEN. Undershoot, overshoot, the extrema rows, the line step
+and the frame's droop stay open after the recorded design attempts (doc/attempts and
+doc/design_notes.rst), and the model's agreement misses at tt by 0.04 % (doc/design_notes.rst,
+Model of the rebuilt reducers). The four planted faults are caught: the isolation gate's two
+controls swapped in the assembly fail the typical output-error row (1,935 mV), the Miller capacitor
+typed a tenth of its size makes the model's frame settle in 4.75 us against 2 us, one input-pair
+finger drawn on the other side fails LVS, and the comparator decision inverted in the logic gives
+505 bench failures.
 
 ## Calibration logic
 
@@ -135,11 +157,11 @@ OpenSTA one corner at a time and takes its power at typical.
 
 The Verilog-A model (model/huldo_loop.va, compiled by OpenVAF) carries the amplifier's gain, pole
 and lag, the pass device's current law from weak into strong inversion with its capacitances, the
-Miller branch, the divider, the undershoot reducer's slope current with its clamp, delay and load
-sense, and white and flicker noise at the amplifier input. The model bench (model/fit.py) fits it
-at each corner from block benches on the extracted core, compares its load step with the
-transistors' and runs a readout frame of 64 lines of 10 us, each with the 10 mA column load on for
-5 us with 0.3 us edges.
+Miller branch, the divider, both spike reducers (each a slope current past a dead zone, with its
+clamp and lag, divided by the pass current), and white and flicker noise at the amplifier input.
+The model bench (model/fit.py) fits it at each corner from block benches on the extracted core,
+compares its load step with the transistors' and runs a readout frame of 64 lines of 10 us, each
+with the 10 mA column load on for 5 us with 0.3 us edges.
 
 ## Files
 
@@ -154,7 +176,7 @@ transistors' and runs a readout frame of 64 lines of 10 us, each with the 10 mA 
 | flow/ | the logic's OpenROAD flow script, settings, constraints and report reader |
 | layout/ | the Magic script that draws the core (make layout writes build/layout/huldo_core.gds) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| review/ | configurations and analysis benches for the runs outside CI (crossings, slope-loop margin) |
+| review/ | configurations and analysis benches for the runs outside CI (crossings, ideal reducers, slope-loop margin) |
 | tests/ | known-answer tests of the measurements, their inputs, and the planted faults |
 | tools/ | schematic writer from cells/, plot and datasheet scripts, pinned Python packages |
 | doc/ | datasheet, design review, design notes and plots |
