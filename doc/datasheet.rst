@@ -11,7 +11,7 @@ raise the amplifier's drive while the output steps.
 Every figure below names the run that made it and says whether it comes from the extracted core
 (the amplifier, trim DAC and both reducers as drawn, with their wiring capacitance, and the other
 blocks as schematics), from the schematic, from the loop model or from the logic. Unless stated
-otherwise the run is the CI run of commit f1bf682 on 2026-12-25 (``bash .ci/run`` in a fresh clone
+otherwise the run is the CI run of commit 2ffcc54 on 2026-12-25 (``bash .ci/run`` in a fresh clone
 with an empty HOME, which runs ``signoff run`` on signoff/huldo.toml and signoff/huldo_core.toml),
 called "the sign-off run" here. Its table of rows calls every
 regulator figure "on the schematic", although each bench simulated the core extracted by Magic;

@@ -322,7 +322,7 @@ rest current. Every number below is a ``.param`` of review/bound/spike_ideal.spi
      - 2 pF
      - coupling capacitor of each side
 
-The figures below come from ``make review-bound`` at commit e4c4969 on 2026-12-24, run three
+The figures below come from ``make review-bound`` at commit 2ffcc54 on 2026-12-25, run three
 times: with the values above (3 ns + 1 ns), with ``BOUND_AT="tau_first=4n,tau_second=2n"`` and
 with ``BOUND_AT="tau_first=6n,tau_second=2n"``. Each run takes about 20 s with ``-j 3``. The
 reference without reducers is ``signoff sim review/bound.toml load_step --corner tt,ss_cold,ff_hot
@@ -691,11 +691,12 @@ side's parameters from those ramps alone. On the block bench the fitted boost is
 3.5 % (undershoot side) and 4.5 to 8.0 % (overshoot side) of the transistors' at tt, ss_cold and
 ff_hot.
 
-In the load step the model then agrees with the extracted core within 20.05 / 13.03 / 15.13 % at
-tt / ss_cold / ff_hot (``signoff sim signoff/huldo.toml model --corner tt,ss_cold,ff_hot -j 3`` at
-commit 6aa743c, 129.8 / 108.8 / 157.3 mV against 162.4 / 125.1 / 185.4 mV), so the agreement row
-misses at tt by 0.05 %. With M24 added to the overshoot side (below) the same run gives 20.04 /
-13.03 / 15.33 %. The overshoot agrees within 1.6 to 2.8 %. The fit of the same model on the
+In the load step the model then agrees with the extracted core within 20.04 / 13.03 / 15.33 % at
+tt / ss_cold / ff_hot in the CI run of 2ffcc54 (129.8 / 108.8 / 156.4 mV against 162.4 / 125.1 /
+184.7 mV), so the agreement row misses at tt by 0.04 %. Before M24 was added to the overshoot side
+(below), ``signoff sim signoff/huldo.toml model --corner tt,ss_cold,ff_hot -j 3`` at commit 6aa743c
+of the lost working history (below) gave 20.05 / 13.03 / 15.13 %. The overshoot agrees within 1.6
+to 2.8 % in the CI run of 2ffcc54. The fit of the same model on the
 VSS-referred undershoot side of attempt 5 had agreed within 12.1 / 5.5 / 8.5 %.
 
 Where the gap comes from, found in scratch runs at tt on the transistors and on the model:
@@ -782,8 +783,8 @@ ff_hot), and VOUT moves by at most 0.27 mV between BOOST_EN high and low.
 Steering node under OUT at no load and 85 C
 -------------------------------------------
 
-The CI run of commit 8fc78d5 gave 5.15 mV of output error at ff_hot, against 2.49 mV in the
-sign-off run of 7251d4e, with code 16 both trimmed and untrimmed. The error is at no load. There
+The CI run of commit 8fc78d5 of the lost working history (below) gave 5.15 mV of output error at
+ff_hot, against 2.49 mV in the sign-off run of 7251d4e, with code 16 both trimmed and untrimmed. The error is at no load. There
 the pass device carries the divider's current with 0.21 V of gate drive at 85 C, so OUT sits at
 1.793 V, the amplifier's mirror load is in triode, and every current drawn out of OUT costs FB
 error. The overshoot reducer's M23 leaked more than M10's rest current at 85 C, STEER fell 15 mV
@@ -826,3 +827,17 @@ pass the slope current through 2 pF the input must hold within 1 to 2 mV, which 
 of input conductance, some forty times what a follower gives at a microampere. Both sides respond
 after 10 to 15 ns, and a boost that arrives that late comes in bursts, which is why every extrema
 row stays open.
+
+Lost working history
+--------------------
+
+The reducer work was first committed in a working history (among others commits 6aa743c, 332de31,
+a9f76c3, e4c4969, 8fc78d5 and f1bf682) whose machine was shut down before it landed. Its last tree
+came back as uncommitted changes and landed as commits 3c642cd and 2ffcc54; the older commits of
+that history are not in this repository. What the project can make again was run again on
+2ffcc54: every sign-off figure (the CI run of 2ffcc54), the ideal bound (Ideal bound of the
+reducers, the same figures as before) and the crossings (doc/design_review.rst, Crossings). The
+figures that only the lost commits made keep their commit's name with "of the lost working
+history": the undershoot side of attempt 5, whose netlist was not kept, the cells of attempt 6
+before M24, the model's agreement before M24 and the output error before M24. None of them is a
+figure of the present cut.

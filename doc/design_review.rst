@@ -43,7 +43,7 @@ and ``make review-mismatch``), outside CI.
        nulling resistor; divider at 77 uA.
      - ``psrr`` in ``signoff run``: 26.0 dB worst (ff_hot, 1.6 V), all nine points met;
        ``loop``: no-load margin 59.0 degrees worst (ff_hot); ``iq`` 108.6 uA at tt. At the
-       crossings PSRR falls to 23.88 dB in the review run of 6aa743c (listed, see the crossings table).
+       crossings PSRR falls to 23.88 dB in the review run of 2ffcc54 (listed, see the crossings table).
    * - 4
      - Trim range near 2 sigma of the offset.
      - serious
@@ -232,7 +232,7 @@ and ``make review-mismatch``), outside CI.
        reducers were rebuilt toward the bound's transfer, aiming at 120 mV on both edges.
      - ``make review-bound`` (design notes, Ideal bound of the reducers): 83.3 / 65.4 / 95.2 mV
        undershoot and 68.9 / 55.2 / 79.5 mV overshoot (tt / ss_cold / ff_hot); with a 2 ns second
-       pole it bursts. Present cut, extracted, CI run of f1bf682: 162 / 125 / 185 and
+       pole it bursts. Present cut, extracted, CI run of 2ffcc54: 162 / 125 / 185 and
        125 / 116 / 142 mV (attempt 6). Open, listed.
    * - 23
      - The overshoot reducer gave under 0.2 uA, because its threshold rose with the load, and the
@@ -242,7 +242,7 @@ and ``make review-mismatch``), outside CI.
        its gate on the pass gate, half point near 0.4 mA (attempts 4 to 6). The undershoot side
        with a 3 mA knee (attempt 5) oscillated at a steady 1 mA and was not kept.
      - ``load_step`` on the extracted core: overshoot 184 / 156 / 210 mV before, 125 / 116 /
-       142 mV in the CI run of f1bf682. The undershoot knee stays at 0.4 mA. Partly fixed.
+       142 mV in the CI run of 2ffcc54. The undershoot knee stays at 0.4 mA. Partly fixed.
    * - 29
      - Rest-current mismatch could close the reducers' dead zone and put a standing current
        into OUT, where 1 uA moves VOUT by about 10 mV.
@@ -252,7 +252,7 @@ and ``make review-mismatch``), outside CI.
        and 85 C the dump device's leak still pulled the steering node 15 mV under OUT, which cost
        2.6 mV of output error at ff_hot; a leak source equal to it (M24) halves that. New rows
        boost_shift and boost_shift_mismatch.
-     - CI run of f1bf682: ``boost_shift`` 0.05 / 0.02 / 0.24 mV at tt / ss_cold / ff_hot and at
+     - CI run of 2ffcc54: ``boost_shift`` 0.05 / 0.02 / 0.24 mV at tt / ss_cold / ff_hot and at
        most 0.35 mV over 20 samples at tt, against 1 mV; output error at ff_hot 3.72 mV (2.49 mV
        before the rebuild). Met; the extra error is listed under reducer_rest_budget.
    * - 30
@@ -267,14 +267,14 @@ and ``make review-mismatch``), outside CI.
      - Partial load steps could burst unseen.
      - serious
      - Load steps to 1 and 3 mA with extrema and ripple rows at every corner.
-     - ``load_step_1ma``, ``load_step_3ma`` in the CI run of f1bf682: ripple under 0.002 mV
+     - ``load_step_1ma``, ``load_step_3ma`` in the CI run of 2ffcc54: ripple under 0.002 mV
        (met); extrema 8 / 9 / 24 and 7 / 11 / 12 (missed, listed). The VSS-referred undershoot side of attempt 5 failed
        ripple_1ma at ss_cold (120 mV at 11 MHz) and was dropped.
    * - 32
      - Calibrating with the reducers on would calibrate the wrong state.
      - serious
      - Both reducers stay off until READY through BOOST_EN; no adaptive tail.
-     - ``startup`` at every corner (CI run of f1bf682): READY and VOUT within 1 % at 17.5 us.
+     - ``startup`` at every corner (CI run of 2ffcc54): READY and VOUT within 1 % at 17.5 us.
        Met.
    * - 33
      - The undershoot input is held from VIN, so a line step reads as a load step.
@@ -282,7 +282,7 @@ and ``make review-mismatch``), outside CI.
      - A line-step bench with the reducers enabled and disabled. The VSS-referred input of
        attempt 5 fixed it (0.013 mV added) but oscillated at 1 mA, so the present cut keeps the
        VIN-held input.
-     - ``line_step`` in the CI run of f1bf682: the reducers add 1.32 / 3.27 / 0 mV (tt / ss_cold
+     - ``line_step`` in the CI run of 2ffcc54: the reducers add 1.32 / 3.27 / 0 mV (tt / ss_cold
        / ff_hot) against 1 mV. Open, listed (line_step_added).
    * - 34
      - An adaptive tail would break the DAC's tracking of gm1 and cost gain margin.
@@ -295,22 +295,20 @@ Crossings
 
 ``make review-crossings`` ran every block and regulator bench at the crossings of the
 specification's ranges, with the nominal mismatch draw (review/crossings.toml adds the corners to
-the sign-off configuration). The run below is of commit 6aa743c on 2026-12-24, the present cut
-with the rebuilt overshoot reducer, on the extracted core. ss_cold itself is ss, -40 C and 1.6 V.
-Every block works at every crossing: the comparator decides correctly (186.5 ns at worst), the
-logic in d_cosim raises READY at 18.75 us, calibration ends with READY at 17.5 us and code 16 at
-each crossing, and the undershoot reducer gives 45.6 to 53.7 uA 20 ns into the ramp. Three figures
-missed outside the locked corners: PSRR at ss, 85 C, 1.6 V (24.55 dB) and at ff, 85 C, 2.0 V with
-high passives (23.88 dB, 24.2 dB on the cut before the self-cascode pair), and the output error at
-that last crossing, 6.10 mV against 6 mV. That error was at no load: the pass device carries the
-divider's current with only 0.18 V of gate drive there, so OUT sat at 1.816 V with the amplifier's
-mirror load in triode, and the overshoot reducer's steering node, pulled under OUT by its dump
-device's leak, drew current out of OUT (doc/design_notes.rst, Steering node under OUT at no load and
-85 C). The trim cannot see it, since it nulls the input offset with the inputs shorted. With the
-leak source M24 added, ``signoff sim review/crossings.toml untrimmed startup psrr --corner
-ff_hot_passives_high,ss_hot_1v6,ff_hot_1v6 --samples 0`` gives 4.59, 2.08 and 2.22 mV of output
-error there (code 16 each) and the same PSRR, so PSRR at the two crossings stays listed and the
-error is met.
+the sign-off configuration). The run below is of commit 2ffcc54 on 2026-12-25, the final cut of the
+rebuilt reducers (with M24) on the extracted core; it took 2 min 26 s with ``-j 6``. ss_cold
+itself is ss, -40 C and 1.6 V. Every block works at every crossing: the comparator decides
+correctly (186.5 ns at worst), the logic in d_cosim raises READY at 18.75 us, calibration ends with
+READY at 17.5 us and code 16 at each crossing, and the undershoot reducer gives 45.6 to 53.7 uA
+20 ns into the ramp. PSRR misses outside the locked corners at two crossings: ss, 85 C, 1.6 V
+(24.55 dB) and ff, 85 C, 2.0 V with high passives (23.88 dB, 24.2 dB on the cut before the
+self-cascode pair), so psrr_crossings stays listed. The output error is met at every crossing,
+4.59 mV at worst at that last crossing, at no load: the pass device carries the divider's current
+with only 0.18 V of gate drive there, so OUT sits near 1.8 V with the amplifier's mirror load in
+triode (doc/design_notes.rst, Steering node under OUT at no load and 85 C). The trim cannot see
+that share, since it nulls the input offset with the inputs shorted. Before M24 was added, the run
+of commit 6aa743c of the lost working history (doc/design_notes.rst, Lost working history) gave
+6.10 mV there and the same PSRR.
 
 .. list-table::
    :header-rows: 1
@@ -340,7 +338,7 @@ error is met.
      - 51.2 / 103.0 deg
      - 8.0 uVrms
    * - ss, 85 C, 1.6 V, passives high
-     - 2.09 / 2.09 mV
+     - 2.08 / 2.08 mV
      - 96.4 uA
      - 214 / 162 mV
      - 11
@@ -348,24 +346,25 @@ error is met.
      - 56.8 / 113.7 deg
      - 11.0 uVrms
    * - ff, 85 C, 1.6 V, passives low
-     - 3.11 / 3.11 mV
-     - 118.2 uA
-     - 181 / 148 mV
+     - 2.22 / 2.22 mV
+     - 118.3 uA
+     - 181 / 147 mV
      - 9
      - 25.65 dB at 1.6 V
-     - 53.9 / 104.0 deg
+     - 53.1 / 104.1 deg
      - 10.8 uVrms
    * - ff, 85 C, 2.0 V, passives high
-     - 6.10 / 6.10 mV (missed; 4.59 with M24)
+     - 4.59 / 4.59 mV
      - 97.3 uA
-     - 207 / 142 mV
+     - 206 / 144 mV
      - 13
      - 23.88 dB at 1.6 V (missed)
-     - 62.4 / 116.8 deg
+     - 62.2 / 117.1 deg
      - 10.9 uVrms
 
-The quiescent current row holds at typical only, as the specification gives it; with low
-passives the divider draws more, which is why iq reaches 122.8 uA at ss, -40 C. The Miller
+The quiescent current row holds at typical only, as the specification gives it, so signoff's
+"missed" for iq at one crossing is not a miss of the row; with low passives the divider draws more,
+which is why iq reaches 122.8 uA at ss, -40 C. The Miller
 capacitor and nulling resistor were not retuned for PSRR on this cut.
 
 Mismatch record

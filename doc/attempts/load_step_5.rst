@@ -14,7 +14,10 @@ A pfet_01v8_lvt mirror at half ratio copies the follower's current, a current 1.
 rest (0.2 V/us) is subtracted, an lvt diode drives a linear output of ten times its current, an
 NB-biased device clamps the boost near 50 uA, and the dump replica's level shift became a flipped
 follower, which moves the half point from 0.4 to 3 mA. Rest supply fell from about 10 to 4.3 uA.
-The cell is the one of commit 332de31; its earlier steps were not kept.
+The cell was committed as 332de31 in a working history whose machine was shut down before it
+landed (doc/design_notes.rst, Lost working history). That commit is not in this repository, the
+cell's netlist was not kept elsewhere, and its figures below cannot be made again from a clone;
+its earlier steps were not kept either.
 
 Runs
 ----
@@ -70,7 +73,7 @@ On the extracted core this undershoot side lost 33 mV at tt to the core's wiring
 192 mV against 141 / 133 / 165 mV on the schematic), twice what the old side lost, since its
 follower and mirror run at a few hundred nanoamperes. Worse, the 0 to 1 mA load step showed that
 it oscillates at a steady 1 mA at ss_cold, 120 mV peak to peak at 11 MHz
-(``signoff sim signoff/huldo.toml load_step_1ma --corner ss_cold``, extracted core, commit 332de31).
+(``signoff sim signoff/huldo.toml load_step_1ma --corner ss_cold``, extracted core, commit 332de31 of the lost history).
 With its output disconnected the regulator held 1 mA cleanly, and with the overshoot side's output
 disconnected it still oscillated, so the cause is this side alone. Moving its knee down to 1 mA
 (M15 W=2.5) did not stop it. The present cut therefore keeps the undershoot side of attempt 3.

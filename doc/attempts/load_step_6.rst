@@ -9,7 +9,10 @@ The undershoot side is that of attempt 3, since the rebuilt side of attempt 5 os
 Runs
 ----
 
-The cells are those of commit a9f76c3.
+The cells were committed as a9f76c3 in a working history whose machine was shut down before it
+landed (doc/design_notes.rst, Lost working history). They are the cells of this repository
+without M24, which came after this record (below); the figures of the present cells are in the
+README.
 
 .. list-table::
    :header-rows: 1

@@ -66,11 +66,9 @@ in SIGNOFF OPEN, and signoff/pending lists each open item with its reason.
 
 ## Results
 
-Figures from the CI run of commit f1bf682 on 2026-12-25: `bash .ci/run` in a fresh clone with an
+Figures from the CI run of commit 2ffcc54 on 2026-12-25: `bash .ci/run` in a fresh clone with an
 empty HOME, which ran `signoff run` on both configurations and the project's tests and passed in
-15 min 28 s on this 8-core machine. `bash .ci/run` in a fresh clone of commit 7873cea, which adds
-only documents and the datasheet table's row list, then passed in 17 min 37 s and gave the same
-values.csv for both configurations. "Extracted" means the core (amplifier, trim DAC and both
+11 min 16 s on this 8-core machine. "Extracted" means the core (amplifier, trim DAC and both
 reducers) as drawn in layout/huldo_core.tcl and extracted with its wiring capacitance, with the
 other blocks as schematics and the logic in d_cosim; signoff's own table calls these figures "on
 the schematic", which signoff/pending lists as a tool item. Per-corner figures are in the datasheet.
