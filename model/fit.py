@@ -11,14 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
+import frame as readout
+
 ROOT = Path(__file__).resolve().parent.parent
 STANDARD_CELLS = ["buf_1", "buf_2", "inv_1", "inv_2", "and2_1"]
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
-
-# readout frame: a column-parallel line of 10 us with the column load on for 5 us
-FRAME = {"line": 10e-6, "width": 5e-6, "lead": 5e-6, "lines": 64}
-SETTLE_BAND = 6e-3
-
 
 class FitError(Exception):
     pass
@@ -292,43 +289,6 @@ def band_noise(white, flicker, low, high):
     return math.sqrt(white * (high - low) + flicker * math.log(high / low))
 
 
-# Readout frame
-
-def frame_edges(frame):
-    rises = [frame["lead"] + k * frame["line"] for k in range(frame["lines"])]
-    return rises, [rise + frame["width"] for rise in rises]
-
-
-def settle_time(time_points, out, start, stop, band):
-    """Time from start until out stays within band of its level 0.1 us before stop."""
-    final = np.interp(stop - 0.1e-6, time_points, out)
-    window = (time_points >= start) & (time_points <= stop - 0.1e-6)
-    outside = np.nonzero(window & (np.abs(out - final) > band))[0]
-    if len(outside) == 0:
-        return 0.0
-    last = outside[-1]
-    return time_points[min(last + 1, len(time_points) - 1)] - start
-
-
-def frame_figures(time_points, out, frame):
-    """Worst droop, overshoot and settling over the frame's line pulses, each read like the load step."""
-    rises, falls = frame_edges(frame)
-    end = frame["lead"] + frame["lines"] * frame["line"]
-    if time_points[0] > rises[0] - 0.1e-6 or time_points[-1] < end * (1 - 1e-9):
-        raise FitError("the frame waveform does not cover every line")
-    droop = overshoot = settle = -1.0
-    for rise, fall, following in zip(rises, falls, rises[1:] + [end]):
-        before_rise = np.interp(rise - 0.1e-6, time_points, out)
-        before_fall = np.interp(fall - 0.1e-6, time_points, out)
-        on = (time_points >= rise) & (time_points <= fall)
-        off = (time_points >= fall) & (time_points <= following)
-        droop = max(droop, before_rise - out[on].min())
-        overshoot = max(overshoot, out[off].max() - before_fall)
-        settle = max(settle, settle_time(time_points, out, rise, fall, SETTLE_BAND),
-                     settle_time(time_points, out, fall, following, SETTLE_BAND))
-    return {"frame_droop_mv": 1e3 * droop, "frame_overshoot_mv": 1e3 * overshoot, "frame_settle_us": 1e6 * settle}
-
-
 # Simulation
 
 class Corner:
@@ -477,10 +437,14 @@ def main():
         if name not in loop:
             raise FitError(f"the model's load step printed no {name}")
 
-    # readout frame
-    corner.run("frame", FRAME, model=card, transistors=False)
+    # readout frame, after the model's own load line
+    corner.run("frame", {"tend": readout.frame_end()}, model=card + "\n" + readout.frame_load(), transistors=False)
+    static = read_table(folder / "model_frame_static.txt", 2)
     waveform = read_table(folder / "model_frame.txt", 2)
-    frame = frame_figures(waveform[:, 0], waveform[:, 1], FRAME)
+    frame = readout.frame_figures(waveform[:, 0], waveform[:, 1], readout.static_level(static[:, 0], static[:, 1]))
+    if "frame_settle_us" not in frame:
+        print(f"{frame['frame_unsettled']:.0f} of {frame['frame_edges']:.0f} frame edges are not within 6 mV of their "
+              "level when the next edge comes, so the frame has no settling time", file=sys.stderr)
 
     error_pct = abs(loop["undershoot_mv"] - transistor["undershoot_mv"]) / transistor["undershoot_mv"] * 100
     results = {
@@ -511,6 +475,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except FitError as failure:
+    except (FitError, readout.FrameError) as failure:
         print(f"model fit failed: {failure}", file=sys.stderr)
         sys.exit(1)

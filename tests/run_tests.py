@@ -497,25 +497,79 @@ def model_noise():
     return close(total, 6.996e-6, 0.002), f"band noise {total * 1e6:.3f} uVrms"
 
 
+def load_frame():
+    sys.path.insert(0, str(ROOT / "model"))
+    import frame
+    return frame
+
+
+def synthetic_frame(frame, settings, tau, sign=1.0):
+    """A frame whose every edge adds 10 mV per mA of load change, decaying with tau, to a sloped load line."""
+    time_points = np.arange(0, frame.frame_end(settings) + 1e-9, 1e-9)
+    starts, currents = frame.frame_pattern(settings)
+    changes = np.diff(np.concatenate([[settings["current_idle"]], currents]))
+    level = lambda load: 1.2 - 0.2 * load
+    out = level(frame.load_at(time_points, settings))
+    for start, change in zip(starts, changes):
+        after = time_points >= start
+        out[after] -= sign * 10 * change * np.exp(-(time_points[after] - start) / tau)
+    return time_points, out, level, changes
+
+
 def model_frame():
-    fit = load_fit()
-    frame = {"line": 10e-6, "width": 5e-6, "lead": 5e-6, "lines": 3}
-    table = fit.read_table(CASES / "model_frame_known.txt", 2)
-    got = fit.frame_figures(table[:, 0], table[:, 1], frame)
-    want = {"frame_droop_mv": 70.0, "frame_overshoot_mv": 45.0, "frame_settle_us": 1.5}
-    wrong = [key for key in want if not close(got[key], want[key], 0.01)]
-    if wrong:
-        return False, f"{wrong[0]} = {got[wrong[0]]:.4g}"
-    reversed_frame = fit.frame_figures(table[:, 0], 2.4 - table[:, 1], frame)
-    # the same frame upside down rises while loaded, which is no droop and no overshoot
-    if reversed_frame["frame_droop_mv"] > 0.01 or reversed_frame["frame_overshoot_mv"] > 0.01:
-        return False, f"mirrored frame gave {reversed_frame}"
-    short = fit.read_table(CASES / "model_frame_short.txt", 2)
-    try:
-        fit.frame_figures(short[:, 0], short[:, 1], frame)
-        return False, "a frame missing its last lines was measured"
-    except fit.FitError:
-        return True, "worst droop, overshoot and settling of three unequal lines, mirrored frame gives none, short frame refused"
+    frame = load_frame()
+    settings = dict(frame.FRAME, lines=3)
+    starts, currents = frame.frame_pattern(settings)
+    lengths = np.diff(starts)
+    if len(starts) != 7 or currents[-1] != 0 or lengths.min() < 1e-6 or lengths.max() > 2e-6:
+        return False, f"the pattern has {len(starts)} edges, phases of {lengths.min() * 1e6:.2f} to {lengths.max() * 1e6:.2f} us"
+    if currents[:-1].min() < 2e-3 or currents[:-1].max() > 10e-3 or np.any(frame.frame_pattern(settings)[1] != currents):
+        return False, "the pattern's currents leave 2 to 10 mA or change between calls"
+
+    # droop and overshoot from the largest rise and fall, settling from the largest change
+    for seed in [2026, 7]:
+        settings = dict(frame.FRAME, lines=3, seed=seed)
+        tau = 0.1e-6
+        time_points, out, level, changes = synthetic_frame(frame, settings, tau)
+        got = frame.frame_figures(time_points, out, level, settings)
+        want = {"frame_droop_mv": 1e4 * changes.max(), "frame_line_droop_mv": 1e4 * changes[1:].max(),
+                "frame_overshoot_mv": -1e4 * changes.min(),
+                "frame_settle_us": 1e6 * tau * math.log(10 * np.abs(changes).max() / 6e-3), "frame_unsettled": 0}
+        # the first sample after an edge comes up to 1 ns late, 1 % down on a 0.1 us decay
+        wrong = [key for key in want if abs(got[key] - want[key]) > 0.002 + 0.012 * abs(want[key])]
+        if wrong:
+            return False, f"seed {seed}: {wrong[0]} = {got[wrong[0]]:.4g} against {want[wrong[0]]:.4g}"
+        mirrored = frame.frame_figures(time_points, 2 * level(frame.load_at(time_points, settings)) - out, level, settings)
+        if abs(mirrored["frame_droop_mv"] - got["frame_overshoot_mv"]) > 0.01 or abs(mirrored["frame_overshoot_mv"] - got["frame_droop_mv"]) > 0.01:
+            return False, f"seed {seed}: the mirrored frame does not swap droop and overshoot"
+
+    # the first edge rings past the second, 1.18 us later, and settles only in the next phase
+    settings = dict(frame.FRAME, lines=3)
+    time_points, out, level, changes = synthetic_frame(frame, settings, 0.1e-6)
+    ringing = np.where(time_points >= starts[0], 0.03 * np.exp(-(time_points - starts[0]) / 0.8e-6), 0.0)
+    want = 0.8 * math.log(0.03 / 6e-3)
+    quiet = level(frame.load_at(time_points, settings))
+    for sign in [1, -1]:
+        got = frame.frame_figures(time_points, quiet + sign * ringing, level, settings)
+        if got["frame_unsettled"] != 1 or abs(got.get("frame_settle_us", 0) - want) > 0.003:
+            return False, f"ringing edge: {got['frame_unsettled']:.0f} unsettled, settle {got.get('frame_settle_us')} against {want:.3f} us"
+    endless = np.where(time_points >= starts[-1], 0.03 * np.cos(2e7 * time_points), 0.0)
+    if "frame_settle_us" in frame.frame_figures(time_points, out + endless, level, settings):
+        return False, "a frame that rings to its end was given a settling time"
+
+    # broken inputs
+    time_points, out, level, _ = synthetic_frame(frame, settings, 0.1e-6)
+    broken = [(lambda: frame.frame_figures(time_points[:-3000], out[:-3000], level, settings), "a frame missing its end"),
+              (lambda: frame.frame_figures(time_points, np.where(time_points > 8e-6, np.nan, out), level, settings), "a frame with missing samples"),
+              (lambda: frame.static_level([0, 1e-3, 5e-3], [1.2, 1.2, 1.199]), "a load line short of 10 mA"),
+              (lambda: frame.static_level([0, 5e-3, 10e-3], [1.2, 0.6, 0.3]), "a load line that does not regulate")]
+    for call, words in broken:
+        try:
+            call()
+            return False, f"{words} was measured"
+        except frame.FrameError:
+            pass
+    return True, "seeded pattern in range, droop, overshoot and settling of two seeds, mirrored frame swaps them, ringing edge settles in a later phase, endless ringing has no settling time, broken inputs refused"
 
 
 SCRIPTS.update({"model_reading": model_reading, "model_pass_law": model_pass_law, "model_admittance": model_admittance,

@@ -13,6 +13,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).parent))
 import plot_startup  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).parent.parent / "model"))
+import frame as readout  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
@@ -122,16 +125,18 @@ def model_step(spec, target, title):
 
 def frame(spec, target, title):
     data = table(spec / "model" / "tt" / "model_frame.txt", 2)
-    figure, (whole, line) = plt.subplots(2, 1, figsize=(7, 4.5), dpi=100)
-    whole.plot(data[:, 0] * 1e6, (data[:, 1] - 1.2) * 1e3, linewidth=0.5)
-    whole.set_xlabel("time (us)")
-    whole.set_ylabel("VOUT - 1.2 V (mV)")
-    window = (data[:, 0] > 5e-6) & (data[:, 0] < 25e-6)
-    line.plot(data[window, 0] * 1e6, (data[window, 1] - 1.2) * 1e3)
-    line.set_xlabel("time (us), the first two lines")
-    line.set_ylabel("VOUT - 1.2 V (mV)")
-    for axis in (whole, line):
+    load = readout.load_at(data[:, 0]) * 1e3
+    figure, (whole, first) = plt.subplots(2, 1, figsize=(7, 4.5), dpi=100)
+    starts, _ = readout.frame_pattern()
+    window = data[:, 0] < starts[8]
+    for axis, shown, label in [(whole, slice(None), "time (us)"), (first, window, "time (us), the first four lines")]:
+        axis.plot(data[shown, 0] * 1e6, (data[shown, 1] - 1.2) * 1e3, linewidth=0.6, color="tab:blue")
+        axis.set_xlabel(label)
+        axis.set_ylabel("VOUT - 1.2 V (mV)", color="tab:blue")
         axis.grid(alpha=0.3)
+        current = axis.twinx()
+        current.plot(data[shown, 0] * 1e6, load[shown], linewidth=0.6, color="tab:grey")
+        current.set_ylabel("load (mA)", color="tab:grey")
     save(figure, target, title)
 
 
