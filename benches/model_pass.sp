@@ -1,4 +1,4 @@
-* HULDO model fit: pass device current law, gate capacitance and Miller branch, divider
+* HULDO model fit: pass device current law, gate capacitance and Miller branch, divider, run switch
 .csparam vdd={vdd}
 Vin VIN 0 {vdd}
 Vgate GATE 0 {vdd - 0.6} AC 1
@@ -8,11 +8,17 @@ Xpass VIN GATE DRAIN pass
 Vtop TOP 0 1.2
 Xdivider TOP TAP 0 divider
 
+* run switch, closed, with 1 uA through it at the FB level
+Vrun_a RUN_A 0 0.9
+Vrun_on RUN_ON 0 {vdd}
+Xrun VIN 0 RUN_A RUN_B RUN_ON fbswitch
+Irun RUN_B 0 1u
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdrain) i(vgate) i(vtop) v(tap) v(gate) v(drain)
+save i(vdrain) i(vgate) i(vtop) v(tap) v(gate) v(drain) v(run_b)
 
 * current law over the gate and drain range a load step reaches
 let gate_low = vdd - 1.4
@@ -54,5 +60,6 @@ wrdata pass_ac_full.txt gate_current drain_current
 op
 let divider_resistance = 1.2 / abs(i(vtop))
 let divider_ratio = v(tap) / 1.2
-print divider_resistance divider_ratio
+let switch_resistance = (0.9 - v(run_b)) / 1u
+print divider_resistance divider_ratio switch_resistance
 .endc

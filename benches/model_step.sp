@@ -3,7 +3,7 @@
 .csparam trise={trise} tfall={tfall} tend={tend}
 Vsupply VIN 0 {vdd}
 Vreference VREF 0 0.9
-Nloop VIN 0 VREF VOUT huldo_loop_fitted
+Nloop VIN 0 VREF VOUT VOUT huldo_loop_fitted
 Crail VOUT 0 100p
 Iload VOUT 0 PWL(0 0 {trise} 0 {trise+0.3u} 10m {tfall} 10m {tfall+0.3u} 0)
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Fits the HULDO loop model from block benches at one corner and compares its load step with the transistors'."""
+"""Fits the HULDO loop model from block benches at one corner and compares its load step, noise and loop
+margins with the transistors'."""
 
 import math
 import os
@@ -33,6 +34,15 @@ def figures(text):
             found[name] = float(value)
         except ValueError:
             raise FitError(f"figure {name} is not a number: {value}")
+        if not math.isfinite(found[name]):
+            raise FitError(f"figure {name} is not finite: {value}")
+    return found
+
+
+def require(found, names, source):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FitError(f"{source} printed no {missing[0]}")
     return found
 
 
@@ -278,18 +288,18 @@ def fit_reducer(cases, name="reducer"):
 
 # Noise
 
-def fit_noise(frequency, density, ratio):
-    """Output density (V/rtHz) as white plus flicker below the crossover, referred to the amplifier input."""
+def fit_noise(frequency, density):
+    """Input-referred density (V/rtHz) as white plus flicker, each point weighted by its own power."""
+    if len(frequency) < 10 or not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise FitError("the amplifier's noise density is short, not finite or not positive")
+    if frequency[0] > 200 or frequency[-1] < 50e3:
+        raise FitError("the amplifier's noise density does not cover 200 Hz to 50 kHz")
     power = density ** 2
     matrix = np.column_stack([np.ones_like(frequency), 1 / frequency]) / power[:, None]
     (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones_like(frequency), rcond=None)
     if white <= 0 or flicker < 0:
         raise FitError(f"the noise density gives white {white:.3g} and flicker {flicker:.3g} V2/Hz")
-    return {"noise_white": white * ratio ** 2, "noise_flicker": flicker * ratio ** 2}
-
-
-def band_noise(white, flicker, low, high):
-    return math.sqrt(white * (high - low) + flicker * math.log(high / low))
+    return {"noise_white": white, "noise_flicker": flicker}
 
 
 # Readout frame
@@ -360,8 +370,10 @@ class Corner:
             "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
             f"osdi {osdi}\n")
 
-    def run(self, bench, params=None, model=None, transistors=True):
-        lines = [f"* HULDO model fit, {bench} at {self.name}", f".include {self.header}"]
+    def run(self, bench, params=None, model=None, transistors=True, name=None):
+        """name, when given, names the deck and its log, so that a bench can run at several loads."""
+        name = name or bench
+        lines = [f"* HULDO model fit, {name} at {self.name}", f".include {self.header}"]
         if transistors:
             lines.append(f".include {self.cells}")
         else:
@@ -370,22 +382,37 @@ class Corner:
         if model:
             lines.append(model)
         lines += [f".include {ROOT / 'benches' / ('model_' + bench + '.sp')}", ".end", ""]
-        deck = self.folder / f"model_{bench}.sp"
+        deck = self.folder / f"model_{name}.sp"
         deck.write_text("\n".join(lines))
         started = time.time()
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True, timeout=900)
         text = done.stdout + done.stderr
-        (self.folder / f"model_{bench}.log").write_text(text)
+        (self.folder / f"model_{name}.log").write_text(text)
         self.runs += time.time() - started
         errors = [line for line in text.split("\n")
                   if re.match(r"\s*(Error|ERROR)\b", line) or "out of bounds" in line or "failed!" in line]
         if done.returncode or errors:
-            raise FitError(f"ngspice failed on {bench}: {errors[0] if errors else 'exit ' + str(done.returncode)}")
+            raise FitError(f"ngspice failed on {name}: {errors[0] if errors else 'exit ' + str(done.returncode)}")
         return text
 
 
 def model_card(values):
     return ".model huldo_loop_fitted huldo_loop\n" + "\n".join(f"+ {key}={value:.6g}" for key, value in values.items())
+
+
+LOADS = {"idle": 0.0, "full": 10e-3}
+
+
+def loop_margins(corner, bench, prefix, **options):
+    """Phase and gain margins of one loop deck at no load and at 10 mA, under the names the bench prints."""
+    margins = {}
+    for level, load in LOADS.items():
+        text = corner.run(bench, {"iload": load}, name=f"{bench}_{level}", **options)
+        found = require(figures(text), ["pm_deg", "gm_db", "gm_bound"], f"the {bench} deck at {level}")
+        margins[f"{prefix}pm_{level}_deg"] = found["pm_deg"]
+        margins[f"{prefix}gm_{level}_db"] = found["gm_db"]
+        margins[f"{prefix}gm_{level}_bound"] = found["gm_bound"]
+    return margins
 
 
 def main():
@@ -398,12 +425,10 @@ def main():
     folder = corner.folder
     model = {}
 
-    # pass device and divider
+    # pass device, divider and run switch
     text = corner.run("pass")
-    found = figures(text)
-    for name in ["gate_idle", "gate_mid", "gate_full", "divider_resistance", "divider_ratio"]:
-        if name not in found:
-            raise FitError(f"the pass bench printed no {name}")
+    found = require(figures(text), ["gate_idle", "gate_mid", "gate_full", "divider_resistance", "divider_ratio",
+                                    "switch_resistance"], "the pass bench")
     sweep = read_table(folder / "pass_iv.txt", 4)
     law, law_error = fit_pass_law(sweep[:, 1], sweep[:, 2], sweep[:, 3], corner.ut)
     model.update(law)
@@ -416,6 +441,7 @@ def main():
     model.update(caps[1])
     model["rdiv"] = found["divider_resistance"]
     model["ratio"] = found["divider_ratio"]
+    model["rswitch"] = found["switch_resistance"]
 
     # error amplifier
     corner.run("amp", {"out_hold": gates["mid"]})
@@ -454,28 +480,27 @@ def main():
     over, over_error = fit_reducer(cases, "overshoot reducer")
     model.update({f"over_{key}": value for key, value in over.items()})
 
-    # noise at 10 mA
-    text = corner.run("noise")
-    transistor_noise = figures(text).get("noise_uvrms")
-    if transistor_noise is None:
-        raise FitError("the noise bench printed no noise_uvrms")
-    density = read_table(folder / "noise_density.txt", 2)
-    band = (density[:, 0] >= 100) & (density[:, 0] <= 30e3)
-    model.update(fit_noise(density[band, 0], density[band, 1], model["ratio"]))
+    # amplifier noise at the 10 mA point, referred to FB
+    corner.run("amp_noise", {"gate_full": gates["full"]})
+    density = read_table(folder / "amp_noise.txt", 2)
+    model.update(fit_noise(density[:, 0], density[:, 1]))
 
     card = model_card(model)
     (folder / "model_card.spice").write_text(card + "\n")
 
     # load steps, transistors then model
-    text = corner.run("load_step")
-    transistor = figures(text)
-    text = corner.run("step", model=card, transistors=False)
-    loop = figures(text)
-    for name in ["undershoot_mv", "overshoot_mv"]:
-        if name not in transistor:
-            raise FitError(f"the transistor load step printed no {name}")
-        if name not in loop:
-            raise FitError(f"the model's load step printed no {name}")
+    transistor = require(figures(corner.run("load_step")), ["undershoot_mv", "overshoot_mv"], "the transistor load step")
+    loop = require(figures(corner.run("step", model=card, transistors=False)), ["undershoot_mv", "overshoot_mv", "settle_us"],
+                   "the model's load step")
+
+    # output noise at 10 mA, each on its own .noise
+    transistor_noise = require(figures(corner.run("noise")), ["noise_uvrms"], "the transistor noise deck")["noise_uvrms"]
+    loop_noise = require(figures(corner.run("fitted_noise", model=card, transistors=False)), ["noise_uvrms"],
+                         "the model's noise deck")["noise_uvrms"]
+
+    # loop margins at no load and 10 mA, each loop broken at its divider tap
+    margins = loop_margins(corner, "fitted_loop", "", model=card, transistors=False)
+    margins.update(loop_margins(corner, "loop", "transistor_"))
 
     # readout frame
     corner.run("frame", FRAME, model=card, transistors=False)
@@ -491,9 +516,10 @@ def main():
         "transistor_overshoot_mv": transistor["overshoot_mv"],
         "settle_us": loop["settle_us"],
         **frame,
-        "model_noise_uvrms": band_noise(model["noise_white"] / model["ratio"] ** 2,
-                                        model["noise_flicker"] / model["ratio"] ** 2, 100, 100e3) * 1e6,
+        "noise_uvrms": loop_noise,
         "transistor_noise_uvrms": transistor_noise,
+        "noise_error_pct": abs(loop_noise - transistor_noise) / transistor_noise * 100,
+        **margins,
         "pass_fit_error_pct": 100 * law_error,
         "amp_fit_error_ua": amplifier_error,
         "under_fit_error_pct": 100 * under_error,

@@ -1,11 +1,13 @@
-// HULDO loop model: error amplifier, pass device, divider, spike reducers and output noise
+// HULDO loop model: error amplifier, pass device, divider, spike reducers and input noise
 `include "constants.vams"
 `include "disciplines.vams"
 
-module huldo_loop(VIN, VSS, REF, VOUT);
-    inout VIN, VSS, REF, VOUT;
-    electrical VIN, VSS, REF, VOUT;
-    electrical OUT, ZN, MIRROR, UNDER1, UNDER2, UNDER3, UNDER4, OVER1, OVER2, OVER3, OVER4;
+// SENSE is the divider's input as the amplifier sees it, so that a bench can break the loop there.
+// Left unconnected, it is VOUT.
+module huldo_loop(VIN, VSS, REF, VOUT, SENSE);
+    inout VIN, VSS, REF, VOUT, SENSE;
+    electrical VIN, VSS, REF, VOUT, SENSE;
+    electrical OUT, ZN, MIRROR, NOISE, UNDER1, UNDER2, UNDER3, UNDER4, OVER1, OVER2, OVER3, OVER4;
 
     // error amplifier
     parameter real itail = 15e-6 from (0:inf);
@@ -20,6 +22,7 @@ module huldo_loop(VIN, VSS, REF, VOUT);
     // divider
     parameter real ratio = 0.75 from (0:1);
     parameter real rdiv = 15.6e3 from (0:inf);
+    parameter real rswitch = 400.0 from [0:inf);
 
     // pass device
     parameter real ispec = 0.1 from (0:inf);
@@ -49,11 +52,11 @@ module huldo_loop(VIN, VSS, REF, VOUT);
     parameter real over_power = 1.0 from (0:inf);
     parameter real knee = 0.05 from (0:inf);
 
-    // input-referred noise
+    // amplifier noise at its input, V2/Hz and V2
     parameter real noise_white = 0.0 from [0:inf);
     parameter real noise_flicker = 0.0 from [0:inf);
 
-    real ut, vd, i_pair, i_amp, gm;
+    real ut, vsense, vd, i_pair, i_amp;
     real vsg, vsd, inversion, i_pass;
     real drive, i_under, i_over, load_share;
 
@@ -71,14 +74,21 @@ module huldo_loop(VIN, VSS, REF, VOUT);
     analog begin
         ut = $vt;
 
-        // error amplifier: pair current through one lag, into OUT until either rail
-        vd = ratio * V(VOUT, VSS) - V(REF, VSS) - offset;
+        // divider input, tied to VOUT when the port is left open
+        if ($port_connected(SENSE))
+            vsense = V(SENSE, VSS);
+        else
+            vsense = V(VOUT, VSS);
+        I(SENSE, VOUT) <+ ($port_connected(SENSE) ? 0.0 : 1.0) * V(SENSE, VOUT);
+
+        // error amplifier: pair current through one lag, sourced from VIN or sunk into VSS until either rail
+        vd = ratio * vsense + V(NOISE, VSS) - V(REF, VSS) - offset;
         i_pair = itail * tanh(vd / (2.0 * n_pair * ut));
         I(MIRROR, VSS) <+ V(MIRROR, VSS) - 1e6 * i_pair;
         I(MIRROR, VSS) <+ ddt(tau_amp * V(MIRROR, VSS));
         i_amp = 1e-6 * V(MIRROR, VSS);
         I(VIN, OUT) <+ max(i_amp, 0.0) * tanh(max(V(VIN, OUT), 0.0) / swing);
-        I(VIN, OUT) <+ min(i_amp, 0.0) * tanh(max(V(OUT, VSS), 0.0) / swing);
+        I(OUT, VSS) <+ -min(i_amp, 0.0) * tanh(max(V(OUT, VSS), 0.0) / swing);
         I(OUT, VSS) <+ gout * (V(OUT, VSS) - out_rest);
         I(OUT, VSS) <+ ddt(cout * V(OUT, VSS));
 
@@ -127,9 +137,12 @@ module huldo_loop(VIN, VSS, REF, VOUT);
         I(OUT, VSS) <+ i_under;
         I(VIN, OUT) <+ i_over;
 
-        // output noise, referred to the amplifier input
-        gm = itail / (2.0 * n_pair * ut);
-        I(OUT, VSS) <+ white_noise(gm * gm * noise_white, "white");
-        I(OUT, VSS) <+ flicker_noise(gm * gm * noise_flicker, 1.0, "flicker");
+        // noise at the pair's FB side: the amplifier's own, the divider's Thevenin resistance and
+        // the run switch, as a voltage across a noiseless 1 Ohm
+        I(NOISE, VSS) <+ V(NOISE, VSS);
+        I(NOISE, VSS) <+ white_noise(noise_white, "amplifier");
+        I(NOISE, VSS) <+ flicker_noise(noise_flicker, 1.0, "amplifier_flicker");
+        I(NOISE, VSS) <+ white_noise(4.0 * `P_K * $temperature * ratio * (1.0 - ratio) * rdiv, "divider");
+        I(NOISE, VSS) <+ white_noise(4.0 * `P_K * $temperature * rswitch, "switch");
     end
 endmodule

@@ -72,17 +72,19 @@ def main():
     card = card_path.read_text()
     values = {line.split("=")[0][2:]: float(line.split("=")[1]) for line in card.split("\n") if line.startswith("+ ")}
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {ROOT / 'build/huldo_loop.osdi'}\n")
-    loop = ["Vsupply VIN 0 1.8", "Nloop VIN 0 VREF VOUT huldo_loop_fitted", "Crail VOUT 0 100p", "Rload VOUT 0 120", card]
+    loop = ["Vsupply VIN 0 1.8", "Nloop VIN 0 VREF VOUT VOUT huldo_loop_fitted", "Crail VOUT 0 100p", "Rload VOUT 0 120", card]
 
     # .noise on the model, reference noiseless
     text = run(folder, "model_noise", ["* HULDO model output noise at 10 mA", "Vreference VREF 0 0.9 AC 1"] + loop + [
         ".control", "set num_threads=1", "noise v(VOUT) Vreference dec 20 100 100k", "setplot noise2",
-        "let model_noise_uvrms = onoise_total * 1e6", "print model_noise_uvrms", ".endc", ".end"])
-    analysed = fit.figures(text)["model_noise_uvrms"]
+        "let noise_uvrms = onoise_total * 1e6", "print noise_uvrms", ".endc", ".end"])
+    analysed = fit.figures(text)["noise_uvrms"]
 
-    # the same noise as a seeded record at REF, which the loop sees as the amplifier's input
+    # the same noise as a seeded record at REF, which the loop sees as the amplifier's input; the
+    # divider's and the run switch's thermal noise join the amplifier's white part at 27 C
     count = int(round(RECORD / STEP))
-    samples = input_noise(values["noise_white"], values["noise_flicker"], count, STEP, SEED)
+    thermal = 4 * 1.380649e-23 * 300.15 * (values["ratio"] * (1 - values["ratio"]) * values["rdiv"] + values["rswitch"])
+    samples = input_noise(values["noise_white"] + thermal, values["noise_flicker"], count, STEP, SEED)
     # inline PWL points, since the source reads no file in this ngspice
     points = [f"+ {k * STEP:.9e} {0.9 + value:.9e}" for k, value in enumerate(samples)]
     run(folder, "model_noise_record", ["* HULDO model, 10 ms of output noise", "Vreference VREF 0 PWL("] + points + ["+ )"] + loop + [
@@ -93,7 +95,7 @@ def main():
     settled = table[:, 0] >= 1e-3
     recorded = band_rms(table[settled, 1], table[1, 0] - table[0, 0], *BAND)
     source_rms = band_rms(samples, STEP, *BAND) / values["ratio"]
-    print(f"model_noise_uvrms = {analysed:.4g}")
+    print(f"noise_uvrms = {analysed:.4g}")
     print(f"record_noise_uvrms = {1e6 * recorded:.4g}")
     print(f"record_input_over_ratio_uvrms = {1e6 * source_rms:.4g}")
     return 0

@@ -36,8 +36,8 @@ EXPECTED = {
     "load_step_stuck_high": {name: (None, 0) for name in LOAD_STEP_FIGURES},
     "load_step_low_at_full": {name: (None, 0) for name in LOAD_STEP_FIGURES},
     "loop_two_poles": {"ugf_hz": (0.995e6, 0.01e6), "pm_deg": (84.29, 0.3)},
-    "loop_inverted": {"ugf_hz": (None, 0), "pm_deg": (None, 0)},
-    "loop_not_regulating": {"ugf_hz": (None, 0), "pm_deg": (None, 0)},
+    "loop_inverted": {"ugf_hz": (None, 0), "pm_deg": (None, 0), "gm_db": (None, 0)},
+    "loop_not_regulating": {"ugf_hz": (None, 0), "pm_deg": (None, 0), "gm_db": (None, 0)},
     "psrr_known": {"psrr_db": (20.0, 0.05)},
     "psrr_not_regulating": {"psrr_db": (None, 0)},
     "noise_known": {"noise_uvrms": (0.910, 0.005)},
@@ -486,15 +486,103 @@ def model_reducer():
     return True, "every reducer parameter within 10 %, load division and lag kept, reversed and broken boosts refused"
 
 
+def model_figures_finite():
+    fit = load_fit()
+    refused = []
+    for value in ["nan", "inf", "-inf", "NaN"]:
+        try:
+            fit.figures(f"settle_us = 0.93\nundershoot_mv = {value}\n")
+        except fit.FitError:
+            refused.append(value)
+    return len(refused) == 4, f"refused {', '.join(refused) or 'none'} of nan, inf, -inf and NaN"
+
+
 def model_noise():
     fit = load_fit()
-    frequency = 10 ** np.arange(2, 4.5, 0.05)
+    frequency = 10 ** np.arange(2, 5.01, 0.05)
     density = np.sqrt(4e-16 + 1.3e-12 / frequency)
-    got = fit.fit_noise(frequency, density, 0.75)
-    if not (close(got["noise_white"], 4e-16 * 0.5625, 0.01) and close(got["noise_flicker"], 1.3e-12 * 0.5625, 0.01)):
+    got = fit.fit_noise(frequency, density)
+    if not (close(got["noise_white"], 4e-16, 0.01) and close(got["noise_flicker"], 1.3e-12, 0.01)):
         return False, f"noise fit gave {got}"
-    total = fit.band_noise(4e-16, 1.3e-12, 100, 100e3)
-    return close(total, 6.996e-6, 0.002), f"band noise {total * 1e6:.3f} uVrms"
+    for garble, words in [(lambda values: np.where(np.arange(len(values)) == 20, np.nan, values), "a density with a missing point"),
+                          (lambda values: -values, "a negative density")]:
+        try:
+            fit.fit_noise(frequency, garble(density))
+            return False, f"{words} was fitted"
+        except fit.FitError:
+            pass
+    try:
+        fit.fit_noise(frequency[:30], density[:30])
+        return False, "a density that stops at 3 kHz was fitted"
+    except fit.FitError:
+        return True, "white and flicker recovered within 1 %, broken and short densities refused"
+
+
+def model_loop_margins():
+    """Three equal poles with a gain of 2 (computed by hand in the case), a two-pole loop whose phase never
+    reaches -180 degrees, an inverted loop and a deck with no gain vector."""
+    def measured(case):
+        done = subprocess.run(["ngspice", "-b", case], cwd=CASES, capture_output=True, text=True, timeout=120)
+        text = done.stdout + done.stderr
+        return figures(text), [line for line in text.split("\n") if re.match(r"\s*(Error|ERROR)\b", line)]
+
+    got, errors = measured("model_loop_three_poles.cir")
+    want = {"ugf_hz": (766.42e3, 1e3), "pm_deg": (67.60, 0.1), "phase_cross_hz": (1.7321e6, 2e3), "gm_db": (12.04, 0.05),
+            "gm_bound": (0, 0)}
+    wrong = [f"{name} = {got.get(name)}, expected {value}" for name, (value, tolerance) in want.items()
+             if name not in got or abs(got[name] - value) > tolerance]
+    if errors or wrong:
+        return False, (errors or wrong)[0]
+    got, _ = measured("loop_two_poles.sp")
+    if got.get("gm_bound") != 1 or abs(got.get("gm_db", 0) - 100.0) > 0.05 or "phase_cross_hz" in got:
+        return False, f"a loop that never reaches -180 degrees gave gm_db {got.get('gm_db')}, gm_bound {got.get('gm_bound')}"
+    got, _ = measured("loop_inverted.sp")
+    if "pm_deg" in got or "gm_db" in got:
+        return False, f"an inverted loop gave pm_deg {got.get('pm_deg')}, gm_db {got.get('gm_db')}"
+    got, errors = measured("model_loop_missing_gain.cir")
+    if not errors or "gm_db" in got:
+        return False, "a deck with no gain vector gave no error"
+    return True, "margins of three poles, lower bound of two, inverted loop and missing gain refused"
+
+
+def model_loop_names():
+    """The fit files each deck's margins under its own load, and refuses a deck that prints no gain margin."""
+    fit = load_fit()
+
+    class Decks:
+        def __init__(self, printed):
+            self.printed = printed
+
+        def run(self, bench, params, name, **options):
+            pm, gm = self.printed[params["iload"]]
+            return f"pm_deg = {pm}\n" + (f"gm_db = {gm}\ngm_bound = 0\n" if gm is not None else "")
+
+    for idle, full in [((71.0, 14.0), (52.0, 8.4)), ((52.0, 8.4), (71.0, 14.0))]:
+        got = fit.loop_margins(Decks({0.0: idle, 10e-3: full}), "loop", "transistor_")
+        if (got["transistor_pm_idle_deg"], got["transistor_gm_idle_db"], got["transistor_pm_full_deg"],
+                got["transistor_gm_full_db"]) != idle + full:
+            return False, f"margins filed as {got}"
+    try:
+        fit.loop_margins(Decks({0.0: (71.0, 14.0), 10e-3: (52.0, None)}), "loop", "")
+        return False, "a deck with no gain margin was accepted"
+    except fit.FitError:
+        return True, "idle and full margins filed in both orders, missing gain margin refused"
+
+
+def model_sink():
+    """The model's amplifier sinks OUT into VSS and sources it from VIN (tests/cases/model_sink.cir)."""
+    osdi = ROOT / "build/huldo_loop.osdi"
+    if not osdi.exists():
+        return False, f"{osdi} is missing: run make model"
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+        (Path(folder) / "model_sink.cir").write_text((CASES / "model_sink.cir").read_text())
+        done = subprocess.run(["ngspice", "-b", "model_sink.cir"], cwd=folder, capture_output=True, text=True, timeout=120)
+    got = figures(done.stdout + done.stderr)
+    want = {"sink_supply_ua": 0.0, "sink_ground_ua": 0.0, "source_supply_ua": 9.779, "source_ground_ua": 9.779}
+    wrong = [f"{name} = {got.get(name)}, expected {value}" for name, value in want.items()
+             if name not in got or abs(got[name] - value) > 0.01]
+    return not wrong, "; ".join(wrong) or "sinks into VSS, sources from VIN"
 
 
 def model_frame():
@@ -520,7 +608,8 @@ def model_frame():
 
 SCRIPTS.update({"model_reading": model_reading, "model_pass_law": model_pass_law, "model_admittance": model_admittance,
                 "model_amplifier": model_amplifier, "model_reducer": model_reducer, "model_noise": model_noise,
-                "model_frame": model_frame})
+                "model_frame": model_frame, "model_figures_finite": model_figures_finite,
+                "model_loop_margins": model_loop_margins, "model_loop_names": model_loop_names, "model_sink": model_sink})
 
 
 def model_record():
