@@ -10,6 +10,7 @@ FRAME = {"lines": 32, "seed": 2026, "lead": 5e-6, "tail": 10e-6, "edge": 0.3e-6,
          "phase_longest": 2e-6, "current_low": 2e-3, "current_high": 10e-3, "current_idle": 0.0}
 SETTLE_BAND = 6e-3
 SETTLE_HOLD = 0.1e-6
+RIPPLE_WINDOW = 2e-6
 
 
 class FrameError(Exception):
@@ -105,6 +106,10 @@ def frame_figures(time_points, out, level, frame=FRAME):
                "frame_line_droop_mv": 1e3 * max(0.0, -error[lines].min()),
                "frame_overshoot_mv": 1e3 * max(0.0, error[framed].max()),
                "frame_edges": float(len(starts)), "frame_unsettled": float(unsettled)}
+
+    # a limit cycle at no load can stay inside the settling band, so the tail's last 2 us are read too
+    tail = time_points >= end - RIPPLE_WINDOW
+    figures["frame_ripple_mv"] = 1e3 * float(out[tail].max() - out[tail].min())
     if waiting is None:
         figures["frame_settle_us"] = 1e6 * settle
     return figures

@@ -642,8 +642,14 @@ def model_frame():
         if got["frame_unsettled"] != 1 or abs(got.get("frame_settle_us", 0) - want) > 0.003:
             return False, f"ringing edge: {got['frame_unsettled']:.0f} unsettled, settle {got.get('frame_settle_us')} against {want:.3f} us"
     endless = np.where(time_points >= starts[-1], 0.03 * np.cos(2e7 * time_points), 0.0)
-    if "frame_settle_us" in frame.frame_figures(time_points, out + endless, level, settings):
+    got = frame.frame_figures(time_points, out + endless, level, settings)
+    if "frame_settle_us" in got:
         return False, "a frame that rings to its end was given a settling time"
+    cycle = np.where(time_points >= starts[-1], 0.0025 * np.sin(2 * np.pi * 3e6 * time_points), 0.0)
+    settled = frame.frame_figures(time_points, quiet, level, settings)["frame_ripple_mv"]
+    cycling = frame.frame_figures(time_points, quiet + cycle, level, settings)
+    if abs(cycling["frame_ripple_mv"] - 5.0) > 0.02 or settled > 1e-6 or "frame_settle_us" not in cycling:
+        return False, f"a 5 mV limit cycle reads {cycling['frame_ripple_mv']:.3f} mV of ripple, a quiet tail {settled:.3g} mV"
 
     # broken inputs
     time_points, out, level, _ = synthetic_frame(frame, settings, 0.1e-6)
@@ -657,7 +663,7 @@ def model_frame():
             return False, f"{words} was measured"
         except frame.FrameError:
             pass
-    return True, "seeded pattern in range, droop, overshoot and settling of two seeds, mirrored frame swaps them, ringing edge settles in a later phase, endless ringing has no settling time, broken inputs refused"
+    return True, "seeded pattern in range, droop, overshoot and settling of two seeds, mirrored frame swaps them, ringing edge settles in a later phase, endless ringing has no settling time, a limit cycle inside the band read as ripple, broken inputs refused"
 
 
 SCRIPTS.update({"model_reading": model_reading, "model_pass_law": model_pass_law, "model_admittance": model_admittance,
