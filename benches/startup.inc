@@ -1,45 +1,12 @@
-* Start-up of the whole regulator with its logic in d_cosim; a deck sets ten, tgap, tstep,
+* Start-up from a steady supply, with EN from a source of its own; a deck sets ten, tgap, tstep,
 * tend and, through .csparam, tstep, tend, level and edge before it includes this file
-.include ../spice/huldo.spice
-
 Vsupply VIN 0 {vdd}
 
-* reference, bias, clock and enable through their source impedances
-Vref_source ref_source 0 0.9
-Rref ref_source VREF 1k
+* bias and enable through their source impedances
 Ibias VIN_BIAS IBIAS 5u
 Vbias_rail VIN_BIAS 0 {vdd}
-Rbias_source IBIAS 0 10meg
-Cbias_source IBIAS 0 1p
-Vclock clock_source 0 PULSE(0 {vdd} 0 2n 2n 248n 500n)
-Rclock clock_source CLK 50
 Venable enable_source 0 PWL(0 0 {ten} 0 {ten+2n} {vdd} {tgap} {vdd} {tgap+2n} 0 {tgap+0.5u} 0 {tgap+0.5u+2n} {vdd})
 Renable enable_source EN 50
 
-Xdut VIN 0 VOUT VREF IBIAS CLK EN READY huldo
-
-* 100 pF rail, the load step and the next stage of READY
-Crail VOUT 0 100p
-Iload VOUT 0 PWL(0 0 {tstep} 0 {tstep+0.3u} 10m)
-Xready_load READY 0 0 VIN VIN ready_next sky130_fd_sc_hd__buf_1
-
-.control
-set num_threads=1
-save VOUT READY EN v(xdut.t0_d) v(xdut.t1_d) v(xdut.t2_d) v(xdut.t3_d) v(xdut.t4_d) i(vsupply)
-tran 5n $&tend 0 20n
-let out = v(VOUT)
-let ready = v(READY)
-let enable = v(EN)
-let bit0 = v(xdut.t0_d)
-let bit1 = v(xdut.t1_d)
-let bit2 = v(xdut.t2_d)
-let bit3 = v(xdut.t3_d)
-let bit4 = v(xdut.t4_d)
-let drawn = -i(vsupply)
-
-* waveforms for the datasheet plot
-let high = level / 2
-let trim_code = 16*(bit4 gt high) + 8*(bit3 gt high) + 4*(bit2 gt high) + 2*(bit1 gt high) + (bit0 gt high)
-wrdata startup.txt out ready trim_code
-.endc
+.include power_up.inc
 .include measure_startup.inc

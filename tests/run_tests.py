@@ -25,6 +25,13 @@ EXPECTED = {
     "startup_stray_last": {"t_ready_us": (21.5, 0.02), "code": (18, 0), "error_mv": (8.0, 0.05), "iq_ua": (40, 0.5)},
     "startup_second_edge": {"t_ready_us": (18.0, 0.02), "code": (22, 0)},
     "startup_never_settles": {"t_ready_us": (None, 0), "error_mv": (100, 0.5)},
+    "startup_ramp_known": {"t_ready_us": (23.25, 0.02), "code": (21, 0), "error_mv": (4.5, 0.05)},
+    "startup_ramp_stray_last": {"t_ready_us": (27.5, 0.02), "code": (9, 0), "error_mv": (7.0, 0.05)},
+    "startup_ramp_ready_twice": {"t_ready_us": (24.5, 0.02), "code": (21, 0)},
+    "startup_ramp_never_ready": {"t_ready_us": (None, 0), "code": (0, 0), "error_mv": (2.0, 0.05)},
+    "startup_ramp_ready_at_start": {"t_ready_us": (None, 0), "error_mv": (4.5, 0.05)},
+    "startup_ramp_ready_drops": {"t_ready_us": (None, 0), "error_mv": (4.5, 0.05)},
+    "startup_ramp_never_settles": {"t_ready_us": (None, 0), "error_mv": (100, 0.5)},
     "load_step_known": {"undershoot_mv": (50, 0.5), "overshoot_mv": (30, 0.5), "settle_us": (0.4617, 0.01),
                         "extrema": (1, 0), "ripple_mv": (0, 0.01)},
     "load_step_late_ring": {"undershoot_mv": (20, 0.5), "overshoot_mv": (63, 0.5), "settle_us": (2.5005, 0.01),
@@ -35,9 +42,12 @@ EXPECTED = {
                             "extrema": (4, 0), "ripple_mv": (4.0, 0.05)},
     "load_step_stuck_high": {name: (None, 0) for name in LOAD_STEP_FIGURES},
     "load_step_low_at_full": {name: (None, 0) for name in LOAD_STEP_FIGURES},
-    "loop_two_poles": {"ugf_hz": (0.995e6, 0.01e6), "pm_deg": (84.29, 0.3)},
-    "loop_inverted": {"ugf_hz": (None, 0), "pm_deg": (None, 0)},
-    "loop_not_regulating": {"ugf_hz": (None, 0), "pm_deg": (None, 0)},
+    "loop_two_poles": {"ugf_hz": (0.995e6, 0.01e6), "pm_deg": (84.29, 0.3), "gm_db": (None, 0)},
+    "loop_three_poles": {"ugf_hz": (0.7664e6, 0.002e6), "pm_deg": (67.60, 0.3), "gm_db": (12.04, 0.05)},
+    "loop_first_crossing_worst": {"ugf_hz": (1.005e6, 0.005e6), "pm_deg": (48.59, 0.3), "gm_db": (6.468, 0.05)},
+    "loop_later_crossing_worst": {"ugf_hz": (1.010e6, 0.005e6), "pm_deg": (53.04, 0.3), "gm_db": (6.022, 0.05)},
+    "loop_inverted": {"ugf_hz": (None, 0), "pm_deg": (None, 0), "gm_db": (None, 0)},
+    "loop_not_regulating": {"ugf_hz": (None, 0), "pm_deg": (None, 0), "gm_db": (None, 0)},
     "psrr_known": {"psrr_db": (20.0, 0.05)},
     "psrr_not_regulating": {"psrr_db": (None, 0)},
     "noise_known": {"noise_uvrms": (0.910, 0.005)},
@@ -101,10 +111,11 @@ EXPECTED = {
     "boost_shift_short_run": {name: (None, 0) for name in BOOST_SHIFT_FIGURES},
 }
 # cases whose input is missing or garbled, so that ngspice must report an error
-MUST_FAIL = ["startup_missing_ready", "load_step_missing_out", "loop_missing_vout", "leakage_missing_divider", "slope_missing_gain",
-             "comparator_missing_strobe", "comparator_stuck", "fbswitch_missing_plot", "fbswitch_missing_current",
-             "cosim_missing_strobe", "cosim_never_ready", "reducer_missing_vector", "reducer_short_run",
-             "core_gain_missing_load", "line_step_missing_vector", "boost_shift_missing_vector"]
+MUST_FAIL = ["startup_missing_ready", "startup_ramp_missing_ready", "load_step_missing_out", "loop_missing_vout",
+             "leakage_missing_divider", "slope_missing_gain", "comparator_missing_strobe", "comparator_stuck",
+             "fbswitch_missing_plot", "fbswitch_missing_current", "cosim_missing_strobe", "cosim_never_ready",
+             "reducer_missing_vector", "reducer_short_run", "core_gain_missing_load", "line_step_missing_vector",
+             "boost_shift_missing_vector"]
 
 
 def figures(text):
@@ -167,8 +178,10 @@ def schematic_garbled():
 SCRIPTS = {"schematic_known": schematic_known, "schematic_garbled": schematic_garbled}
 
 
-# Calibration logic bench and reset test, run through their script on stand-ins for the RTL
+# Calibration logic bench and reset test, run through their script on stand-ins for the RTL; the
+# bench runs every sequence at three amplifier gains (37.1, 46 and 52.6 dB)
 LOGIC_SWEEP_POINTS = 320
+LOGIC_GAINS = 3
 
 
 def logic_run(case):
@@ -210,17 +223,20 @@ def unknown_outputs(count):
 
 
 def wrong_code(got):
-    # every calibration is 16 codes out, and neither end of the range is held
+    # every calibration is 16 codes out, and neither end of the range is held at any gain
     calibrations = got.get("calibrations", -1)
-    if got.get("code_failures") != calibrations or got.get("failures") != calibrations + 2 or got.get("unknown_outputs") != 0:
+    if (got.get("code_failures") != calibrations or got.get("failures") != calibrations + 2 * LOGIC_GAINS
+            or got.get("unknown_outputs") != 0):
         return f"code_failures {got.get('code_failures')}, failures {got.get('failures')} of {calibrations} calibrations"
     return ""
 
 
 def code_plus_one(got):
-    # Sweep offsets sit 1/16 code from every boundary, outside the noise window of 1/20 code, so each
-    # is a failure; boundary runs may pass. Code 31 wraps to 0, so both ends fail as well.
-    if got.get("code_failures", 0) < LOGIC_SWEEP_POINTS or got.get("failures") != got.get("code_failures") + 2:
+    # Sweep offsets sit 1/16 code from every boundary, outside the noise window at 46 dB (1/20 code) and
+    # 52.6 dB, so each is a failure at those gains; at 37.1 dB the window is 0.14 code and boundary runs
+    # may pass. Code 31 wraps to 0, so both ends fail at every gain as well.
+    if (got.get("code_failures", 0) < (LOGIC_GAINS - 1) * LOGIC_SWEEP_POINTS
+            or got.get("failures") != got.get("code_failures") + 2 * LOGIC_GAINS):
         return f"code_failures {got.get('code_failures')}, failures {got.get('failures')}"
     return ""
 

@@ -21,6 +21,7 @@ module huldo_cal_analog #(
     output logic       cmp
 );
 
+  real     gain = GAIN;
   real     offset_v = 0.0;
   real     start_v = OUT_LOW_V;
   real     target_v = OUT_LOW_V;
@@ -41,7 +42,7 @@ module huldo_cal_analog #(
     if (shorted !== 1'b1)
       return OUT_LOW_V;
     value = code;
-    out = DIODE_V + GAIN * residue(value, offset_v);
+    out = DIODE_V + gain * residue(value, offset_v);
     if (out > OUT_HIGH_V)
       out = OUT_HIGH_V;
     if (out < OUT_LOW_V)
@@ -62,6 +63,11 @@ module huldo_cal_analog #(
 
   task automatic set_offset(input real volts);
     offset_v = volts;
+    retarget();
+  endtask
+
+  task automatic set_gain(input real value);
+    gain = value;
     retarget();
   endtask
 

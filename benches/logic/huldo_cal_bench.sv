@@ -4,7 +4,6 @@
 module huldo_cal_bench;
 
   localparam real    PERIOD_NS    = 500.0;
-  localparam real    GAIN         = 200.0;
   localparam real    STEP_V       = 0.5e-3;
   localparam real    NOISE_V      = 1.0e-3;
   localparam integer READY_CYCLES = 36;
@@ -13,11 +12,24 @@ module huldo_cal_bench;
   localparam integer SWEEP_POINTS = 320;
   localparam real    SWEEP_FROM_V = -10.0e-3;
   localparam integer REPORT_LIMIT = 40;
-  localparam real    TIME_LIMIT_NS = 40.0e6;
+  localparam real    TIME_LIMIT_NS = 120.0e6;
+
+  // Every sequence runs at each amplifier gain. The core's gain runs from 37.1 dB (the extracted core at
+  // ss_cold, where OUT meets DIODE during calibration) to 52.6 dB (the highest core_gain figure at 1 mA
+  // over the corners), and 46 dB is the figure of the DC error budget.
+  localparam integer GAINS = 3;
+
+  function automatic real gain_db(input integer index);
+    case (index)
+      0:       return 37.1;
+      1:       return 46.0;
+      default: return 52.6;
+    endcase
+  endfunction
 
   // A residue within five sigma of the comparator noise, referred to the amplifier input, may
-  // tip the search one code either way.
-  localparam real NOISE_WINDOW_V = 5.0 * NOISE_V / GAIN;
+  // tip the search one code either way, so the window widens as the gain falls.
+  real noise_window_v;
 
   logic       clk = 1'b0;
   logic       en = 1'bx;
@@ -39,7 +51,6 @@ module huldo_cal_bench;
   );
 
   huldo_cal_analog #(
-      .GAIN   (GAIN),
       .STEP_V (STEP_V),
       .NOISE_V(NOISE_V)
   ) model (
@@ -177,7 +188,7 @@ module huldo_cal_bench;
   endfunction
 
   function automatic bit within_noise(input real volts);
-    return volts < NOISE_WINDOW_V && volts > -NOISE_WINDOW_V;
+    return volts < noise_window_v && volts > -noise_window_v;
   endfunction
 
   task automatic check_code(input logic [4:0] code, input real offset);
@@ -291,21 +302,22 @@ module huldo_cal_bench;
   real phase;
   real gap;
 
-  initial begin
-    #10 en = 1'b0;
-    #1;
-    check_reset("after the first EN fall");
+  task automatic run_sequences();
+    below_range = 0;
+    above_range = 0;
+    held_low    = 0;
+    held_high   = 0;
 
     // sweep in eighths of a code, past both ends of the trim range
     for (int k = 0; k < SWEEP_POINTS; k++) begin
       offset = SWEEP_FROM_V + (k + 0.5) * STEP_V / 8.0;
       align(20.0 + (k * 97) % 460);
       calibrate(offset);
-      if (offset < -15 * STEP_V - NOISE_WINDOW_V) begin
+      if (offset < -15 * STEP_V - noise_window_v) begin
         below_range = below_range + 1;
         if (trim === 5'd0) held_low = held_low + 1;
       end
-      if (offset > 15 * STEP_V + NOISE_WINDOW_V) begin
+      if (offset > 15 * STEP_V + noise_window_v) begin
         above_range = above_range + 1;
         if (trim === 5'd31) held_high = held_high + 1;
       end
@@ -320,7 +332,7 @@ module huldo_cal_bench;
     for (int c = 1; c < 32; c++)
       for (int side = -1; side <= 1; side++) begin
         align(120.0 + (c * 53) % 300);
-        calibrate((c - 16) * STEP_V + side * 0.3 * NOISE_WINDOW_V);
+        calibrate((c - 16) * STEP_V + side * 0.3 * noise_window_v);
         drop_enable(PERIOD_NS, "after READY");
       end
 
@@ -354,6 +366,29 @@ module huldo_cal_bench;
       #(clear_of_edge(150.0 + pair * 90, 1.0) - 1.0);
       calibrate(-offset * 0.8 + 0.2e-3);
       drop_enable(PERIOD_NS, "after the second READY");
+    end
+  endtask
+
+  integer failures_before;
+  integer code_failures_before;
+  integer tipped_before;
+  real    gain_now;
+
+  initial begin
+    #10 en = 1'b0;
+    #1;
+    check_reset("after the first EN fall");
+
+    for (int index = 0; index < GAINS; index++) begin
+      gain_now = 10.0 ** (gain_db(index) / 20.0);
+      noise_window_v = 5.0 * NOISE_V / gain_now;
+      model.set_gain(gain_now);
+      failures_before      = failures;
+      code_failures_before = code_failures;
+      tipped_before        = tipped;
+      run_sequences();
+      $display("gain %0.1f dB: %0d failures, %0d code failures, %0d results one code off inside the noise window",
+               gain_db(index), failures - failures_before, code_failures - code_failures_before, tipped - tipped_before);
     end
 
     $display("results one code off inside the noise window: %0d", tipped);

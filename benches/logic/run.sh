@@ -31,7 +31,7 @@ run_bench() {
     echo "$top printed no single $last" >&2
     exit 1
   fi
-  grep -E "^(FAIL|unknown output|results one code off)" "$work/$top.log" >&2 || true
+  grep -E "^(FAIL|unknown output|results one code off|gain )" "$work/$top.log" >&2 || true
   grep -E "^[a-z_]+ = [0-9]+$" "$work/$top.log"
 }
 
