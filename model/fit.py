@@ -368,10 +368,10 @@ def loop_margins(corner, bench, prefix, **options):
     margins = {}
     for level, load in LOADS.items():
         text = corner.run(bench, {"iload": load}, name=f"{bench}_{level}", **options)
-        found = require(figures(text), ["pm_deg", "gm_db", "gm_bound"], f"the {bench} deck at {level}")
+        # a phase that never reaches -180 degrees within the sweep prints no gain margin, which is refused
+        found = require(figures(text), ["pm_deg", "gm_db"], f"the {bench} deck at {level}")
         margins[f"{prefix}pm_{level}_deg"] = found["pm_deg"]
         margins[f"{prefix}gm_{level}_db"] = found["gm_db"]
-        margins[f"{prefix}gm_{level}_bound"] = found["gm_bound"]
     return margins
 
 

@@ -25,6 +25,13 @@ EXPECTED = {
     "startup_stray_last": {"t_ready_us": (21.5, 0.02), "code": (18, 0), "error_mv": (8.0, 0.05), "iq_ua": (40, 0.5)},
     "startup_second_edge": {"t_ready_us": (18.0, 0.02), "code": (22, 0)},
     "startup_never_settles": {"t_ready_us": (None, 0), "error_mv": (100, 0.5)},
+    "startup_ramp_known": {"t_ready_us": (23.25, 0.02), "code": (21, 0), "error_mv": (4.5, 0.05)},
+    "startup_ramp_stray_last": {"t_ready_us": (27.5, 0.02), "code": (9, 0), "error_mv": (7.0, 0.05)},
+    "startup_ramp_ready_twice": {"t_ready_us": (24.5, 0.02), "code": (21, 0)},
+    "startup_ramp_never_ready": {"t_ready_us": (None, 0), "code": (0, 0), "error_mv": (2.0, 0.05)},
+    "startup_ramp_ready_at_start": {"t_ready_us": (None, 0), "error_mv": (4.5, 0.05)},
+    "startup_ramp_ready_drops": {"t_ready_us": (None, 0), "error_mv": (4.5, 0.05)},
+    "startup_ramp_never_settles": {"t_ready_us": (None, 0), "error_mv": (100, 0.5)},
     "load_step_known": {"undershoot_mv": (50, 0.5), "overshoot_mv": (30, 0.5), "settle_us": (0.4617, 0.01),
                         "extrema": (1, 0), "ripple_mv": (0, 0.01)},
     "load_step_late_ring": {"undershoot_mv": (20, 0.5), "overshoot_mv": (63, 0.5), "settle_us": (2.5005, 0.01),
@@ -35,7 +42,10 @@ EXPECTED = {
                             "extrema": (4, 0), "ripple_mv": (4.0, 0.05)},
     "load_step_stuck_high": {name: (None, 0) for name in LOAD_STEP_FIGURES},
     "load_step_low_at_full": {name: (None, 0) for name in LOAD_STEP_FIGURES},
-    "loop_two_poles": {"ugf_hz": (0.995e6, 0.01e6), "pm_deg": (84.29, 0.3)},
+    "loop_two_poles": {"ugf_hz": (0.995e6, 0.01e6), "pm_deg": (84.29, 0.3), "gm_db": (None, 0)},
+    "loop_three_poles": {"ugf_hz": (0.7664e6, 0.002e6), "pm_deg": (67.60, 0.3), "gm_db": (12.04, 0.05)},
+    "loop_first_crossing_worst": {"ugf_hz": (1.005e6, 0.005e6), "pm_deg": (48.59, 0.3), "gm_db": (6.468, 0.05)},
+    "loop_later_crossing_worst": {"ugf_hz": (1.010e6, 0.005e6), "pm_deg": (53.04, 0.3), "gm_db": (6.022, 0.05)},
     "loop_inverted": {"ugf_hz": (None, 0), "pm_deg": (None, 0), "gm_db": (None, 0)},
     "loop_not_regulating": {"ugf_hz": (None, 0), "pm_deg": (None, 0), "gm_db": (None, 0)},
     "psrr_known": {"psrr_db": (20.0, 0.05)},
@@ -101,10 +111,11 @@ EXPECTED = {
     "boost_shift_short_run": {name: (None, 0) for name in BOOST_SHIFT_FIGURES},
 }
 # cases whose input is missing or garbled, so that ngspice must report an error
-MUST_FAIL = ["startup_missing_ready", "load_step_missing_out", "loop_missing_vout", "leakage_missing_divider", "slope_missing_gain",
-             "comparator_missing_strobe", "comparator_stuck", "fbswitch_missing_plot", "fbswitch_missing_current",
-             "cosim_missing_strobe", "cosim_never_ready", "reducer_missing_vector", "reducer_short_run",
-             "core_gain_missing_load", "line_step_missing_vector", "boost_shift_missing_vector"]
+MUST_FAIL = ["startup_missing_ready", "startup_ramp_missing_ready", "load_step_missing_out", "loop_missing_vout",
+             "leakage_missing_divider", "slope_missing_gain", "comparator_missing_strobe", "comparator_stuck",
+             "fbswitch_missing_plot", "fbswitch_missing_current", "cosim_missing_strobe", "cosim_never_ready",
+             "reducer_missing_vector", "reducer_short_run", "core_gain_missing_load", "line_step_missing_vector",
+             "boost_shift_missing_vector"]
 
 
 def figures(text):
@@ -167,8 +178,10 @@ def schematic_garbled():
 SCRIPTS = {"schematic_known": schematic_known, "schematic_garbled": schematic_garbled}
 
 
-# Calibration logic bench and reset test, run through their script on stand-ins for the RTL
+# Calibration logic bench and reset test, run through their script on stand-ins for the RTL; the
+# bench runs every sequence at three amplifier gains (37.1, 46 and 52.6 dB)
 LOGIC_SWEEP_POINTS = 320
+LOGIC_GAINS = 3
 
 
 def logic_run(case):
@@ -210,17 +223,20 @@ def unknown_outputs(count):
 
 
 def wrong_code(got):
-    # every calibration is 16 codes out, and neither end of the range is held
+    # every calibration is 16 codes out, and neither end of the range is held at any gain
     calibrations = got.get("calibrations", -1)
-    if got.get("code_failures") != calibrations or got.get("failures") != calibrations + 2 or got.get("unknown_outputs") != 0:
+    if (got.get("code_failures") != calibrations or got.get("failures") != calibrations + 2 * LOGIC_GAINS
+            or got.get("unknown_outputs") != 0):
         return f"code_failures {got.get('code_failures')}, failures {got.get('failures')} of {calibrations} calibrations"
     return ""
 
 
 def code_plus_one(got):
-    # Sweep offsets sit 1/16 code from every boundary, outside the noise window of 1/20 code, so each
-    # is a failure; boundary runs may pass. Code 31 wraps to 0, so both ends fail as well.
-    if got.get("code_failures", 0) < LOGIC_SWEEP_POINTS or got.get("failures") != got.get("code_failures") + 2:
+    # Sweep offsets sit 1/16 code from every boundary, outside the noise window at 46 dB (1/20 code) and
+    # 52.6 dB, so each is a failure at those gains; at 37.1 dB the window is 0.14 code and boundary runs
+    # may pass. Code 31 wraps to 0, so both ends fail at every gain as well.
+    if (got.get("code_failures", 0) < (LOGIC_GAINS - 1) * LOGIC_SWEEP_POINTS
+            or got.get("failures") != got.get("code_failures") + 2 * LOGIC_GAINS):
         return f"code_failures {got.get('code_failures')}, failures {got.get('failures')}"
     return ""
 
@@ -520,29 +536,28 @@ def model_noise():
 
 def model_loop_margins():
     """Three equal poles with a gain of 2 (computed by hand in the case), a two-pole loop whose phase never
-    reaches -180 degrees, an inverted loop and a deck with no gain vector."""
+    reaches -180 degrees and so has no gain margin, an inverted loop and a deck with no gain vector."""
     def measured(case):
         done = subprocess.run(["ngspice", "-b", case], cwd=CASES, capture_output=True, text=True, timeout=120)
         text = done.stdout + done.stderr
         return figures(text), [line for line in text.split("\n") if re.match(r"\s*(Error|ERROR)\b", line)]
 
     got, errors = measured("model_loop_three_poles.cir")
-    want = {"ugf_hz": (766.42e3, 1e3), "pm_deg": (67.60, 0.1), "phase_cross_hz": (1.7321e6, 2e3), "gm_db": (12.04, 0.05),
-            "gm_bound": (0, 0)}
+    want = {"ugf_hz": (766.42e3, 1e3), "pm_deg": (67.60, 0.1), "gm_db": (12.04, 0.05)}
     wrong = [f"{name} = {got.get(name)}, expected {value}" for name, (value, tolerance) in want.items()
              if name not in got or abs(got[name] - value) > tolerance]
     if errors or wrong:
         return False, (errors or wrong)[0]
     got, _ = measured("loop_two_poles.sp")
-    if got.get("gm_bound") != 1 or abs(got.get("gm_db", 0) - 100.0) > 0.05 or "phase_cross_hz" in got:
-        return False, f"a loop that never reaches -180 degrees gave gm_db {got.get('gm_db')}, gm_bound {got.get('gm_bound')}"
+    if "gm_db" in got or "pm_deg" not in got:
+        return False, f"a loop that never reaches -180 degrees gave gm_db {got.get('gm_db')}"
     got, _ = measured("loop_inverted.sp")
     if "pm_deg" in got or "gm_db" in got:
         return False, f"an inverted loop gave pm_deg {got.get('pm_deg')}, gm_db {got.get('gm_db')}"
     got, errors = measured("model_loop_missing_gain.cir")
     if not errors or "gm_db" in got:
         return False, "a deck with no gain vector gave no error"
-    return True, "margins of three poles, lower bound of two, inverted loop and missing gain refused"
+    return True, "margins of three poles, none for two, inverted loop and missing gain refused"
 
 
 def model_loop_names():
@@ -555,7 +570,7 @@ def model_loop_names():
 
         def run(self, bench, params, name, **options):
             pm, gm = self.printed[params["iload"]]
-            return f"pm_deg = {pm}\n" + (f"gm_db = {gm}\ngm_bound = 0\n" if gm is not None else "")
+            return f"pm_deg = {pm}\n" + (f"gm_db = {gm}\n" if gm is not None else "")
 
     for idle, full in [((71.0, 14.0), (52.0, 8.4)), ((52.0, 8.4), (71.0, 14.0))]:
         got = fit.loop_margins(Decks({0.0: idle, 10e-3: full}), "loop", "transistor_")
