@@ -5,9 +5,8 @@
 meas tran supply find rail at=19.5u
 let half = supply / 2
 
-* Reset levels, with an unknown output at mid-supply counted as wrong. d_cosim starts its outputs at
-* zero at the DC point and the logic's reset values reach them about 2 ns later, so the window opens
-* at 5 ns.
+* Reset levels, with an unknown output at mid-supply counted as wrong. The cosim wrapper forces its
+* reset over the first 2 ps and the bridges' edges take 1 ns, so the window opens at 5 ns.
 let window = time gt 5n and time lt 1u
 let reset_errors = vecmax(window and (hold lt 0.9 * supply))
 let reset_errors = reset_errors + vecmax(window and (short + compare_enable + boost + ready gt 0.1 * supply))

@@ -18,15 +18,8 @@ Crail VOUT 0 100p
 Iload VOUT 0 PWL(0 0 {tstep} 0 {tstep+0.3u} 10m)
 Xready_load READY 0 0 VIN VIN ready_next sky130_fd_sc_hd__buf_1
 
-* Reset state. d_cosim starts its outputs at zero at the DC point, and HOLD_D comes from a dac_bridge,
-* an ideal source that .ic cannot move, so the logic's reset value of HOLD reaches the kit buffers about
-* 2 ns after t = 0. Until 10 ns two switches hold HOLD at VIN and RUN at VSS, as the buffers do in reset,
-* so the pullup holds the pass gate at VIN and the tgate isolates OUT. The other outputs reset low, where
-* d_cosim starts them, and the rail starts discharged.
-Vreset reset_hold 0 PWL(0 1 10n 1 11n 0)
-Shold VIN xdut.xanalog.hold reset_hold 0 reset_switch
-Srun xdut.xanalog.run 0 reset_hold 0 reset_switch
-.model reset_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+* Reset state. The logic holds HOLD asserted from the DC point on (spice/logic.spice), so the pullup
+* holds the pass gate at VIN and the tgate isolates OUT, and the rail starts discharged.
 .ic v(VOUT)=0
 
 .control

@@ -35,6 +35,8 @@ module huldo_cal_cosim (
       .ready   (ready)
   );
 
-  assign dout = {ready, boost_en, cmp_en, short, hold, trim};
+  // HOLD leaves inverted and spice/logic.spice turns it back, so that HOLD is asserted at the DC point,
+  // where d_cosim holds every output low
+  assign dout = {ready, boost_en, cmp_en, short, ~hold, trim};
 
 endmodule
