@@ -14,11 +14,21 @@ Vrun_on RUN_ON 0 {vdd}
 Xrun VIN 0 RUN_A RUN_B RUN_ON fbswitch
 Irun RUN_B 0 1u
 
+* what hangs on OUT and the pass gate besides the pass cell and the core: the closed transmission gate with
+* both sides on one net, the idle pull-up, the comparator's input and the assembly's 10 fF wire estimate
+Vnet NET 0 {vdd - 0.6} AC 1
+Vhigh HIGH 0 {vdd}
+Vinn INN 0 0.8
+Xisolate VIN 0 NET NET HIGH 0 tgate
+Xpullup VIN NET HIGH pullup
+Xcompare VIN 0 NET INN 0 DECISION comparator
+Cw_out NET 0 10f
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdrain) i(vgate) i(vtop) v(tap) v(gate) v(drain) v(run_b)
+save i(vdrain) i(vgate) i(vtop) v(tap) v(gate) v(drain) v(run_b) i(vnet)
 
 * current law over the gate and drain range a load step reaches
 let gate_low = vdd - 1.4
@@ -47,10 +57,13 @@ let gate_current = -i(vgate)
 let drain_current = i(vdrain)
 wrdata pass_ac_idle.txt gate_current drain_current
 alter vgate dc = $gate_mid_dc
+alter vnet dc = $gate_mid_dc
 ac dec 10 10k 1g
 let gate_current = -i(vgate)
 let drain_current = i(vdrain)
 wrdata pass_ac_mid.txt gate_current drain_current
+let network_current = -i(vnet)
+wrdata gate_network.txt network_current
 alter vgate dc = $gate_full_dc
 ac dec 10 10k 1g
 let gate_current = -i(vgate)

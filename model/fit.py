@@ -189,24 +189,87 @@ def fit_admittance(frequency, gate, drain):
     return values
 
 
+def fit_network(frequency, admittance):
+    """Capacitance of what hangs on the gate besides the pass cell and the core, read from 50 kHz to 1 MHz."""
+    band = (frequency >= 50e3) & (frequency <= 1e6)
+    if band.sum() < 2:
+        raise FitError("the gate network's AC sweep does not cover 50 kHz to 1 MHz")
+    values = {"cgate": float(np.median(admittance[band].imag / (2 * np.pi * frequency[band])))}
+    check_bounds("gate network", values, {"cgate": (1e-15, 10e-12)})
+    return values
+
+
 # Error amplifier
 
-AMP_BOUNDS = {"itail": (1e-6, 100e-6), "n_pair": (0.8, 4.0), "offset": (-0.03, 0.03)}
+AMP_BOUNDS = {"n_pair": (0.8, 4.0), "offset": (-0.03, 0.03)}
+MIRROR_BOUNDS = {"vsg_mirror": (0.2, 1.7), "n_mirror": (0.8, 5.0)}
+STEP_TIMES = [10e-9, 200e-9]
 
 
-def fit_amplifier(fb, out_current, reference, ut):
-    """Output current into OUT against FB, OUT held: a tanh of the pair with its tail and offset."""
+def fit_amplifier(fb, out_current, reference, ut, itail):
+    """Output current into OUT against FB, OUT held: a tanh of the pair with the measured tail current, fitted
+    within 50 mV of REF."""
+    used = np.abs(fb - reference) <= 0.0501
+    if used.sum() < 10:
+        raise FitError("the amplifier sweep holds too few points within 50 mV of REF")
+    fb, out_current = fb[used], out_current[used]
+
     def residual(point):
-        itail, n_pair, offset = point
+        n_pair, offset = point
         return (itail * np.tanh((fb - reference - offset) / (2 * n_pair * ut)) - out_current) / 1e-6
 
-    start = {"itail": float(np.max(np.abs(out_current))) * 1.5, "n_pair": 1.4, "offset": 0.0}
-    return fit("amplifier transfer", residual, AMP_BOUNDS, start)
+    return fit("amplifier transfer", residual, AMP_BOUNDS, {"n_pair": 1.4, "offset": 0.0})
 
 
-def fit_amplifier_ac(frequency, transconductance, output):
-    """gm and its lag from the transconductance, output conductance and capacitance from the output admittance.
-    The lag is one pole read from the phase between 1 and 5 MHz, near the loop's crossover."""
+def fit_mirror(vsg, fb_current, itail, itrim, ut):
+    """Diode law of the mirror load, VSG of DIODE against its current, from the DC sweep. The diode carries the FB
+    side's current less the DAC's; points under a tenth of half the tail are left out, since there that difference
+    is mostly the error of the tail current."""
+    current = fb_current - itrim
+    used = current > 0.05 * itail
+    if used.sum() < 10:
+        raise FitError("the amplifier sweep holds too few points with the mirror on")
+    vsg, current = vsg[used], current[used]
+
+    def residual(point):
+        vsg_mirror, n_mirror = point
+        return np.log(0.5 * itail * np.exp((vsg - vsg_mirror) / (n_mirror * ut)) / current)
+
+    start = {"vsg_mirror": float(np.median(vsg)), "n_mirror": 1.5}
+    return fit("mirror law", residual, MIRROR_BOUNDS, start)
+
+
+def fit_mirror_pole(frequency, diode):
+    """Pole of DIODE against FB with OUT held, from 10 kHz to 20 MHz: the FB side's current through a short lag into
+    the diode's pole, plus the feedthrough of M1's gate-drain capacitance."""
+    used = (frequency >= 5e3) & (frequency <= 20e6)
+    if used.sum() < 20 or frequency[0] > 20e3 or frequency[-1] < 20e6:
+        raise FitError("the DIODE response does not cover 10 kHz to 20 MHz")
+    s = 2j * np.pi * frequency[used]
+    measured = diode[used]
+    if np.median(measured[:3].real) >= 0:
+        raise FitError("DIODE rises with FB, so the mirror's sense is wrong")
+    bounds = {"gain": (0.01, 100.0), "tau_mirror": (0.1e-9, 1e-6), "tau_drive": (1e-12, 100e-9), "feedthrough": (-1.0, 1.0)}
+
+    def residual(point):
+        gain, tau_mirror, tau_drive, feedthrough = point
+        error = (-gain / ((1 + s * tau_mirror) * (1 + s * tau_drive)) + feedthrough - measured) / np.abs(measured)
+        return np.concatenate([error.real, error.imag])
+
+    start = {"gain": -float(measured[0].real), "tau_mirror": 20e-9, "tau_drive": 2e-9, "feedthrough": 0.0}
+    values, _ = fit("mirror pole", residual, bounds, start)
+    return values["tau_mirror"]
+
+
+def mirror_doublet(s, tau_mirror):
+    """The REF side's half of the transconductance at once, the FB side's through the mirror's pole."""
+    return 0.5 * (1 + 1 / (1 + s * tau_mirror))
+
+
+def fit_amplifier_ac(frequency, transconductance, output, tau_mirror):
+    """gm and the pair's lag from the transconductance, output conductance and capacitance from the output
+    admittance. The lag is one pole read from the phase between 1 and 5 MHz, near the loop's crossover, once the
+    mirror's doublet is taken out."""
     omega = 2 * np.pi * frequency
     flat = (frequency >= 5e3) & (frequency <= 30e3)
     band = (frequency >= 1e6) & (frequency <= 5e6)
@@ -216,7 +279,7 @@ def fit_amplifier_ac(frequency, transconductance, output):
     gm = np.median(transconductance[flat].real)
     if gm <= 0:
         raise FitError(f"the amplifier's transconductance is {gm:.3g} S, so the sense is wrong")
-    ratio = transconductance[band] / gm
+    ratio = transconductance[band] / gm / mirror_doublet(1j * omega[band], tau_mirror)
     tau = np.median(-ratio.imag / ratio.real / omega[band])
     # i(Vhold) flows into the source, so the core's own admittance is its negative
     gout = -np.median(output[flat].real)
@@ -225,6 +288,39 @@ def fit_amplifier_ac(frequency, transconductance, output):
     bounds = {"gm": (1e-6, 10e-3), "tau_amp": (0.1e-9, 1e-6), "gout": (1e-9, 1e-4), "cout": (1e-15, 10e-12)}
     check_bounds("amplifier AC", values, bounds)
     return values
+
+
+def fit_feedback_lag(frequency, tap, ratio):
+    """Lag from VOUT to the amplifier's FB through the divider and the run switch, one pole read from the phase
+    between 1 and 5 MHz, and checked against the divider's ratio at 10 kHz."""
+    omega = 2 * np.pi * frequency
+    flat = (frequency >= 5e3) & (frequency <= 30e3)
+    band = (frequency >= 1e6) & (frequency <= 5e6)
+    if flat.sum() < 2 or band.sum() < 2 or frequency[-1] < 5e6:
+        raise FitError("the feedback path's AC sweep does not cover 10 kHz to 5 MHz")
+    gain = float(np.median(tap[flat].real))
+    if abs(gain - ratio) > 0.02 * ratio:
+        raise FitError(f"the feedback path passes {gain:.4g} of VOUT at 10 kHz, where the divider's ratio is {ratio:.4g}")
+    response = tap[band] / gain
+    tau = float(np.median(-response.imag / response.real / omega[band]))
+    check_bounds("feedback lag", {"tau_fb": tau}, {"tau_fb": (1e-12, 1e-6)})
+    return tau
+
+
+def step_figures(time_points, current, edge, prefix):
+    """Sink current after FB falls and source current after it rises, at STEP_TIMES past the edge, each from its
+    level just before the edge. current holds the fall and the rise as two columns."""
+    if time_points[-1] < edge + STEP_TIMES[-1] or not np.all(np.isfinite(current)):
+        raise FitError(f"the amplifier step stops before {1e9 * (edge + STEP_TIMES[-1]):.0f} ns or is not finite")
+    found = {}
+    for column, sense, name in [(0, -1, "sink"), (1, 1, "source")]:
+        before = np.interp(edge - 1e-9, time_points, current[:, column])
+        for delay in STEP_TIMES:
+            change = sense * (np.interp(edge + delay, time_points, current[:, column]) - before)
+            found[f"{prefix}amp_{name}_{1e9 * delay:.0f}ns_ua"] = 1e6 * change
+    if min(found.values()) <= 0:
+        raise FitError(f"the amplifier step moves the wrong way: {found}")
+    return found
 
 
 # Spike reducers
@@ -399,19 +495,34 @@ def main():
         caps.append(fit_admittance(frequency, gate, drain))
     # Cgs and Cgd at the 1 mA point, between idle and full load
     model.update(caps[1])
+    frequency, (network,) = complex_columns(read_table(folder / "gate_network.txt", 3))
+    model.update(fit_network(frequency, network))
     model["rdiv"] = found["divider_resistance"]
     model["ratio"] = found["divider_ratio"]
     model["rswitch"] = found["switch_resistance"]
 
-    # error amplifier
-    corner.run("amp", {"out_hold": gates["mid"]})
-    sweep = read_table(folder / "amp_dc.txt", 3)
-    amplifier, amplifier_error = fit_amplifier(sweep[:, 1], sweep[:, 2], 0.9, corner.ut)
-    frequency, (transconductance,) = complex_columns(read_table(folder / "amp_gm.txt", 3))
+    # error amplifier: the pair from the DC sweep with its tail current, the mirror's law and pole
+    text = corner.run("amp", {"out_hold": gates["mid"]})
+    currents = require(figures(text), ["trim_current", "tail_current"], "the amplifier bench")
+    itail, itrim = currents["tail_current"], currents["trim_current"]
+    check_bounds("amplifier currents", {"itail": itail, "itrim": itrim},
+                 {"itail": (1e-6, 100e-6), "itrim": (1e-9, 0.2 * itail)})
+    sweep = read_table(folder / "amp_dc.txt", 4)
+    amplifier, amplifier_error = fit_amplifier(sweep[:, 1], sweep[:, 2], 0.9, corner.ut, itail)
+    mirror, mirror_error = fit_mirror(corner.vdd - sweep[:, 3], 0.5 * (itail + sweep[:, 2]), itail, itrim, corner.ut)
+    frequency, (transconductance, diode) = complex_columns(read_table(folder / "amp_gm.txt", 5))
     _, (output,) = complex_columns(read_table(folder / "amp_out.txt", 3))
-    dynamic = fit_amplifier_ac(frequency, transconductance, output)
-    model.update({"itail": amplifier["itail"], "n_pair": amplifier["n_pair"], "offset": amplifier["offset"],
-                  "gout": dynamic["gout"], "out_rest": gates["mid"], "cout": dynamic["cout"], "tau_amp": dynamic["tau_amp"]})
+    tau_mirror = fit_mirror_pole(frequency, diode)
+    dynamic = fit_amplifier_ac(frequency, transconductance, output, tau_mirror)
+    mirror_rest = 0.5 * itail * (1 + math.tanh(-amplifier["offset"] / (2 * amplifier["n_pair"] * corner.ut))) - itrim
+    model.update({"itail": itail, "n_pair": amplifier["n_pair"], "offset": amplifier["offset"],
+                  "gout": dynamic["gout"], "out_rest": gates["mid"], "cout": dynamic["cout"], "tau_amp": dynamic["tau_amp"],
+                  **mirror, "cdiode": tau_mirror * mirror_rest / (mirror["n_mirror"] * corner.ut), "itrim": itrim})
+
+    # feedback path into FB, loaded by the amplifier's input
+    corner.run("feedback", {"out_hold": gates["mid"]})
+    frequency, (tap,) = complex_columns(read_table(folder / "feedback.txt", 3))
+    model["tau_fb"] = fit_feedback_lag(frequency, tap, model["ratio"])
 
     # spike reducers
     corner.run("reducer", {f"gate_{level}": gate for level, gate in gates.items()})
@@ -447,6 +558,17 @@ def main():
 
     card = model_card(model)
     (folder / "model_card.spice").write_text(card + "\n")
+
+    # amplifier step with OUT held, transistors then model
+    corner.run("amp_step", {"out_hold": gates["mid"]})
+    table = read_table(folder / "amp_step.txt", 3)
+    step = step_figures(table[:, 0], table[:, 1:], 50e-9, "transistor_")
+    # The transistor bench drives FB itself, so the model's step leaves out the feedback lag.
+    corner.run("fitted_amp_step", {"out_hold": gates["mid"], "sense_rest": 0.9 / model["ratio"],
+                                    "sense_step": 0.15 / model["ratio"]}, model=model_card({**model, "tau_fb": 0.0}),
+               transistors=False)
+    table = read_table(folder / "fitted_amp_step.txt", 3)
+    step.update(step_figures(table[:, 0], table[:, 1:], 50e-9, ""))
 
     # load steps, transistors then model
     transistor = require(figures(corner.run("load_step")), ["undershoot_mv", "overshoot_mv"], "the transistor load step")
@@ -484,8 +606,10 @@ def main():
         "transistor_noise_uvrms": transistor_noise,
         "noise_error_pct": abs(loop_noise - transistor_noise) / transistor_noise * 100,
         **margins,
+        **step,
         "pass_fit_error_pct": 100 * law_error,
         "amp_fit_error_ua": amplifier_error,
+        "mirror_fit_error_pct": 100 * mirror_error,
         "under_fit_error_pct": 100 * under_error,
         "over_fit_error_pct": 100 * over_error,
         "amp_gain_db": 20 * math.log10(dynamic["gm"] / dynamic["gout"]),

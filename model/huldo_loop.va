@@ -3,11 +3,11 @@
 `include "disciplines.vams"
 
 // SENSE is the divider's input as the amplifier sees it, so that a bench can break the loop there.
-// Left unconnected, it is VOUT.
-module huldo_loop(VIN, VSS, REF, VOUT, SENSE);
-    inout VIN, VSS, REF, VOUT, SENSE;
-    electrical VIN, VSS, REF, VOUT, SENSE;
-    electrical OUT, ZN, MIRROR, NOISE, UNDER1, UNDER2, UNDER3, UNDER4, OVER1, OVER2, OVER3, OVER4;
+// Left unconnected, it is VOUT. OUT, the pass gate, is a port only so that a bench can hold it.
+module huldo_loop(VIN, VSS, REF, VOUT, SENSE, OUT);
+    inout VIN, VSS, REF, VOUT, SENSE, OUT;
+    electrical VIN, VSS, REF, VOUT, SENSE, OUT;
+    electrical FB, ZN, PAIR, DIODE, NOISE, UNDER1, UNDER2, UNDER3, UNDER4, OVER1, OVER2, OVER3, OVER4;
 
     // error amplifier
     parameter real itail = 15e-6 from (0:inf);
@@ -19,10 +19,17 @@ module huldo_loop(VIN, VSS, REF, VOUT, SENSE);
     parameter real tau_amp = 15e-9 from (0:inf);
     parameter real swing = 0.1 from (0:inf);
 
+    // mirror load: diode law, DIODE node capacitance and the trim DAC's current into DIODE and OUT
+    parameter real vsg_mirror = 1.0;
+    parameter real n_mirror = 2.0 from (0.5:10);
+    parameter real cdiode = 2.5e-12 from (0:inf);
+    parameter real itrim = 0.0 from [0:inf);
+
     // divider
     parameter real ratio = 0.75 from (0:1);
     parameter real rdiv = 15.6e3 from (0:inf);
     parameter real rswitch = 400.0 from [0:inf);
+    parameter real tau_fb = 0.0 from [0:inf);
 
     // pass device
     parameter real ispec = 0.1 from (0:inf);
@@ -33,6 +40,7 @@ module huldo_loop(VIN, VSS, REF, VOUT, SENSE);
     parameter real alpha = 1.5 from (0:inf);
     parameter real cgs = 3e-12 from [0:inf);
     parameter real cgd = 0.7e-12 from [0:inf);
+    parameter real cgate = 0.0 from [0:inf);
     parameter real cc = 7.4e-12 from (0:inf);
     parameter real rz = 5e3 from (0:inf);
 
@@ -56,7 +64,7 @@ module huldo_loop(VIN, VSS, REF, VOUT, SENSE);
     parameter real noise_white = 0.0 from [0:inf);
     parameter real noise_flicker = 0.0 from [0:inf);
 
-    real ut, vsense, vd, i_pair, i_amp;
+    real ut, vsense, vd, i_fb, i_ref, vsg_diode, i_mirror, i_amp;
     real vsg, vsd, inversion, i_pass;
     real drive, i_under, i_over, load_share;
 
@@ -81,12 +89,28 @@ module huldo_loop(VIN, VSS, REF, VOUT, SENSE);
             vsense = V(VOUT, VSS);
         I(SENSE, VOUT) <+ ($port_connected(SENSE) ? 0.0 : 1.0) * V(SENSE, VOUT);
 
-        // error amplifier: pair current through one lag, sourced from VIN or sunk into VSS until either rail
-        vd = ratio * vsense + V(NOISE, VSS) - V(REF, VSS) - offset;
-        i_pair = itail * tanh(vd / (2.0 * n_pair * ut));
-        I(MIRROR, VSS) <+ V(MIRROR, VSS) - 1e6 * i_pair;
-        I(MIRROR, VSS) <+ ddt(tau_amp * V(MIRROR, VSS));
-        i_amp = 1e-6 * V(MIRROR, VSS);
+        // divider tap through the lag of its own resistance and the run switch into the amplifier's input
+        I(FB, VSS) <+ V(FB, VSS) - ratio * vsense;
+        I(FB, VSS) <+ ddt(tau_fb * V(FB, VSS));
+
+        // error amplifier: the FB side's pair current through one lag, the REF side's the rest of the tail
+        vd = V(FB, VSS) + V(NOISE, VSS) - V(REF, VSS) - offset;
+        I(PAIR, VSS) <+ V(PAIR, VSS) - 1e6 * 0.5 * itail * (1.0 + tanh(vd / (2.0 * n_pair * ut)));
+        I(PAIR, VSS) <+ ddt(tau_amp * V(PAIR, VSS));
+        i_fb = min(max(1e-6 * V(PAIR, VSS), 0.0), itail);
+        i_ref = itail - i_fb;
+
+        // mirror: the FB side charges DIODE against the diode, whose current the output device repeats
+        // into OUT. The diode's current falls with the FB side's, so its pole slows as the amplifier sinks.
+        vsg_diode = V(VIN, DIODE);
+        i_mirror = 0.5 * itail * limexp((vsg_diode - vsg_mirror) / (n_mirror * ut));
+        I(VIN, DIODE) <+ i_mirror;
+        I(VIN, DIODE) <+ itrim * tanh(max(vsg_diode, 0.0) / swing);
+        I(DIODE, VSS) <+ i_fb * tanh(max(V(DIODE, VSS), 0.0) / swing);
+        I(VIN, DIODE) <+ ddt(cdiode * V(VIN, DIODE));
+
+        // output current, sourced from VIN or sunk into VSS until either rail
+        i_amp = i_mirror + itrim - i_ref;
         I(VIN, OUT) <+ max(i_amp, 0.0) * tanh(max(V(VIN, OUT), 0.0) / swing);
         I(OUT, VSS) <+ -min(i_amp, 0.0) * tanh(max(V(OUT, VSS), 0.0) / swing);
         I(OUT, VSS) <+ gout * (V(OUT, VSS) - out_rest);
@@ -103,6 +127,9 @@ module huldo_loop(VIN, VSS, REF, VOUT, SENSE);
         I(VIN, VOUT) <+ i_pass;
         I(VIN, OUT) <+ ddt(cgs * V(VIN, OUT));
         I(OUT, VOUT) <+ ddt(cgd * V(OUT, VOUT));
+
+        // transmission gate, pull-up, comparator input and wiring on the gate
+        I(OUT, VSS) <+ ddt(cgate * V(OUT, VSS));
 
         // Miller branch
         I(OUT, ZN) <+ V(OUT, ZN) / rz;

@@ -448,28 +448,120 @@ def model_admittance():
 def model_amplifier():
     fit = load_fit()
     ut = 0.02587
-    fb = np.arange(0.85, 0.951, 0.002)
+    fb = np.arange(0.8, 0.951, 0.002)
     current = 15e-6 * np.tanh((fb - 0.9 - 0.002) / (2 * 1.9 * ut))
-    got, _ = fit.fit_amplifier(fb, current, 0.9, ut)
-    if not (close(got["itail"], 15e-6, 0.01) and close(got["n_pair"], 1.9, 0.01) and abs(got["offset"] - 0.002) < 1e-4):
+    got, _ = fit.fit_amplifier(fb, current, 0.9, ut, 15e-6)
+    if not (close(got["n_pair"], 1.9, 0.01) and abs(got["offset"] - 0.002) < 1e-4):
         return False, f"amplifier fit gave {got}"
     try:
-        fit.fit_amplifier(fb, -current, 0.9, ut)
+        fit.fit_amplifier(fb, -current, 0.9, ut, 15e-6)
         return False, "an inverted amplifier was fitted"
     except fit.FitError:
         pass
     frequency = 10 ** np.arange(4, 9.01, 0.05)
     s = 2j * np.pi * frequency
-    got = fit.fit_amplifier_ac(frequency, 150e-6 / (1 + s * 16e-9), -(0.9e-6 + s * 0.5e-12))
-    want = {"gm": 150e-6, "tau_amp": 16e-9, "gout": 0.9e-6, "cout": 0.5e-12}
+    transconductance = 150e-6 / (1 + s * 8e-9) * fit.mirror_doublet(s, 25e-9)
+    got = fit.fit_amplifier_ac(frequency, transconductance, -(0.9e-6 + s * 0.5e-12), 25e-9)
+    want = {"gm": 150e-6, "tau_amp": 8e-9, "gout": 0.9e-6, "cout": 0.5e-12}
     wrong = [key for key in want if not close(got[key], want[key], 0.02)]
     if wrong:
         return False, f"{wrong[0]} = {got[wrong[0]]:.4g}"
     try:
-        fit.fit_amplifier_ac(frequency, -150e-6 / (1 + s * 16e-9), -(0.9e-6 + s * 0.5e-12))
+        fit.fit_amplifier_ac(frequency, -transconductance, -(0.9e-6 + s * 0.5e-12), 25e-9)
         return False, "a negative transconductance was accepted"
     except fit.FitError:
-        return True, "transfer and admittance recovered, inverted amplifier refused"
+        return True, "transfer, pair lag behind the mirror's doublet and admittance recovered, inverted amplifier refused"
+
+
+def model_mirror():
+    """Diode law from a DC sweep with the DAC's share, and the mirror's pole from the DIODE response."""
+    fit = load_fit()
+    ut = 0.02587
+    itail, itrim = 14e-6, 0.7e-6
+    vsg = np.arange(0.85, 1.05, 0.002)
+    fb_current = itrim + 0.5 * itail * np.exp((vsg - 1.02) / (2.2 * ut))
+    # points below the tenth of half the tail carry no weight, so a wrong one there must not move the fit
+    fb_current[:5] = itrim + 0.1e-6
+    got, _ = fit.fit_mirror(vsg, fb_current, itail, itrim, ut)
+    if abs(got["vsg_mirror"] - 1.02) > 1e-3 or not close(got["n_mirror"], 2.2, 0.01):
+        return False, f"mirror law gave {got}"
+    try:
+        fit.fit_mirror(vsg, np.full_like(vsg, itrim + 0.1e-6), itail, itrim, ut)
+        return False, "a sweep with the mirror off was fitted"
+    except fit.FitError:
+        pass
+    frequency = 10 ** np.arange(4, 9.01, 0.05)
+    s = 2j * np.pi * frequency
+    diode = -0.73 / ((1 + s * 23e-9) * (1 + s * 5e-9)) + 0.05
+    tau = fit.fit_mirror_pole(frequency, diode)
+    if not close(tau, 23e-9, 0.02):
+        return False, f"mirror pole read as {tau * 1e9:.3f} ns against 23 ns"
+    doublet = fit.mirror_doublet(np.array([0.0, 1e12j]), 23e-9)
+    if abs(doublet[0] - 1) > 1e-9 or abs(doublet[1] - 0.5) > 1e-3:
+        return False, f"the doublet runs from {doublet[0]:.3f} to {doublet[1]:.3f}, not 1 to 0.5"
+    for response, span, words in [(-diode, frequency, "a DIODE that rises with FB"),
+                                  (diode[frequency <= 5e6], frequency[frequency <= 5e6], "a DIODE response ending at 5 MHz")]:
+        try:
+            fit.fit_mirror_pole(span, response)
+            return False, f"{words} was fitted"
+        except fit.FitError:
+            pass
+    return True, "diode law and pole within 2 %, doublet from 1 to 0.5, an idle mirror, a reversed and a short response refused"
+
+
+def model_feedback():
+    """Feedback lag into FB and the capacitance of the gate network."""
+    fit = load_fit()
+    frequency = 10 ** np.arange(4, 9.01, 0.05)
+    s = 2j * np.pi * frequency
+    tap = 0.75 / (1 + s * 6e-9)
+    tau = fit.fit_feedback_lag(frequency, tap, 0.75)
+    if not close(tau, 6e-9, 0.02):
+        return False, f"feedback lag read as {tau * 1e9:.3f} ns against 6 ns"
+    for call, words in [(lambda: fit.fit_feedback_lag(frequency, 0.5 * tap, 0.75), "a tap at two thirds of the ratio"),
+                        (lambda: fit.fit_feedback_lag(frequency[frequency <= 2e6], tap[frequency <= 2e6], 0.75),
+                         "a sweep ending at 2 MHz")]:
+        try:
+            call()
+            return False, f"{words} was fitted"
+        except fit.FitError:
+            pass
+    got = fit.fit_network(frequency, 1e-9 + s * 0.37e-12)["cgate"]
+    if not close(got, 0.37e-12, 0.01):
+        return False, f"gate network read as {got * 1e12:.4f} pF against 0.37 pF"
+    for admittance, span, words in [(-(s * 0.37e-12), frequency, "a negative capacitance"),
+                                    (s[:8] * 0.37e-12, frequency[:8], "a sweep ending at 25 kHz")]:
+        try:
+            fit.fit_network(span, admittance)
+            return False, f"{words} was accepted"
+        except fit.FitError:
+            pass
+    return True, "feedback lag and gate capacitance within 2 %, wrong ratio, negative and short sweeps refused"
+
+
+def model_step():
+    """Sink and source currents of the amplifier step, 10 and 200 ns past a 50 ns edge."""
+    fit = load_fit()
+    time_points = np.arange(0, 450.01e-9, 0.2e-9)
+    after = np.maximum(time_points - 50e-9, 0.0)
+    fall = -0.1e-6 - 10e-6 * (1 - np.exp(-after / 20e-9))
+    rise = -0.1e-6 + 12e-6 * (1 - np.exp(-after / 40e-9))
+    got = fit.step_figures(time_points, np.column_stack([fall, rise]), 50e-9, "x_")
+    want = {"x_amp_sink_10ns_ua": 10 * (1 - math.exp(-0.5)), "x_amp_sink_200ns_ua": 10 * (1 - math.exp(-10)),
+            "x_amp_source_10ns_ua": 12 * (1 - math.exp(-0.25)), "x_amp_source_200ns_ua": 12 * (1 - math.exp(-5))}
+    wrong = [key for key in want if key not in got or not close(got[key], want[key], 0.005)]
+    if wrong:
+        return False, f"{wrong[0]} = {got.get(wrong[0])} against {want[wrong[0]]:.4f}"
+    broken = [(time_points, np.column_stack([rise, fall]), "swapped fall and rise"),
+              (time_points[:1000], np.column_stack([fall, rise])[:1000], "a step ending at 200 ns"),
+              (time_points, np.column_stack([np.where(time_points > 100e-9, np.nan, fall), rise]), "a step with missing samples")]
+    for times, current, words in broken:
+        try:
+            fit.step_figures(times, current, 50e-9, "")
+            return False, f"{words} was measured"
+        except fit.FitError:
+            pass
+    return True, "sink and source at 10 and 200 ns within 0.5 %, swapped, short and broken steps refused"
 
 
 def model_reducer():
@@ -594,7 +686,7 @@ def model_sink():
         (Path(folder) / "model_sink.cir").write_text((CASES / "model_sink.cir").read_text())
         done = subprocess.run(["ngspice", "-b", "model_sink.cir"], cwd=folder, capture_output=True, text=True, timeout=120)
     got = figures(done.stdout + done.stderr)
-    want = {"sink_supply_ua": 0.0, "sink_ground_ua": 0.0, "source_supply_ua": 9.779, "source_ground_ua": 9.779}
+    want = {"sink_supply_ua": 1.679, "sink_ground_ua": 1.679, "source_supply_ua": 23.100, "source_ground_ua": 23.100}
     wrong = [f"{name} = {got.get(name)}, expected {value}" for name, value in want.items()
              if name not in got or abs(got[name] - value) > 0.01]
     return not wrong, "; ".join(wrong) or "sinks into VSS, sources from VIN"
@@ -682,7 +774,8 @@ def model_frame():
 
 
 SCRIPTS.update({"model_reading": model_reading, "model_pass_law": model_pass_law, "model_admittance": model_admittance,
-                "model_amplifier": model_amplifier, "model_reducer": model_reducer, "model_noise": model_noise,
+                "model_amplifier": model_amplifier, "model_mirror": model_mirror, "model_feedback": model_feedback,
+                "model_step": model_step, "model_reducer": model_reducer, "model_noise": model_noise,
                 "model_frame": model_frame, "model_figures_finite": model_figures_finite,
                 "model_loop_margins": model_loop_margins, "model_loop_names": model_loop_names, "model_sink": model_sink})
 

@@ -1,8 +1,9 @@
 model sink: the amplifier sinks OUT into VSS and sources it from VIN
 * The pass device is off and VOUT is forced 100 mV below and then above 1.2 V, against an output
-* conductance of 10 uS to 0.7 V. Sinking, OUT settles at 61.6 mV with 6.38 uA from OUT into VSS,
-* which is the current the conductance draws from VSS, so neither rail carries a net current.
-* Sourcing, OUT settles at 1.678 V with 9.78 uA drawn from VIN.
+* conductance of 10 uS to 0.7 V. Both rails also carry the FB side of the pair through the mirror's
+* diode: 1.679 uA when sinking, 13.321 uA when sourcing. Sinking, OUT settles at 61.6 mV with 6.38 uA
+* from OUT into VSS, which is the current the conductance draws from VSS, so that adds nothing to
+* either rail. Sourcing, OUT settles at 1.678 V with 9.78 uA more drawn from VIN.
 Vsupply VIN 0 1.8
 Vground VSS 0 0
 Vreference VREF 0 0.9
