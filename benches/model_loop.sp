@@ -1,17 +1,13 @@
-* HULDO model fit: loop gain of the regulator at the fit's load, broken as in the loop bench
+* HULDO model fit: loop gain of the regulator at the fit's load, by double injection as in the loop bench
 .param bit0=0 bit1=0 bit2=0 bit3=0 bit4=1 ac_supply=0 ac_reference=0 boost=1
 .include operating.inc
-Lbreak FB_TAP FB_RUN 1g
-Cinject FB_RUN inject 1
-Vinject inject 0 0 AC 1
+Vtap FB_TAP BREAK 0
+Vvoltage FB_RUN BREAK 0 AC 1
+Icurrent 0 BREAK 0 AC 0
 Rsense VOUT SENSE 0.001
 
 .control
 set num_threads=1
-op
-let vout_op = v(VOUT)
-set vout_dc = "$&vout_op"
-ac dec 40 1 100meg
-let gain = -v(FB_TAP) / v(FB_RUN)
 .endc
+.include loop_injection.inc
 .include measure_loop.inc

@@ -44,6 +44,7 @@ EXPECTED = {
     "load_step_low_at_full": {name: (None, 0) for name in LOAD_STEP_FIGURES},
     "loop_two_poles": {"ugf_hz": (0.995e6, 0.01e6), "pm_deg": (84.29, 0.3), "gm_db": (None, 0)},
     "loop_three_poles": {"ugf_hz": (0.7664e6, 0.002e6), "pm_deg": (67.60, 0.3), "gm_db": (12.04, 0.05)},
+    "loop_double_injection": {"ugf_hz": (0.7664e6, 0.002e6), "pm_deg": (67.60, 0.3), "gm_db": (12.04, 0.1)},
     "loop_first_crossing_worst": {"ugf_hz": (1.005e6, 0.005e6), "pm_deg": (48.59, 0.3), "gm_db": (6.468, 0.05)},
     "loop_later_crossing_worst": {"ugf_hz": (1.010e6, 0.005e6), "pm_deg": (53.04, 0.3), "gm_db": (6.022, 0.05)},
     "loop_inverted": {"ugf_hz": (None, 0), "pm_deg": (None, 0), "gm_db": (None, 0)},
@@ -111,7 +112,7 @@ EXPECTED = {
     "boost_shift_short_run": {name: (None, 0) for name in BOOST_SHIFT_FIGURES},
 }
 # cases whose input is missing or garbled, so that ngspice must report an error
-MUST_FAIL = ["startup_missing_ready", "startup_ramp_missing_ready", "load_step_missing_out", "loop_missing_vout",
+MUST_FAIL = ["startup_missing_ready", "loop_injection_missing_source", "startup_ramp_missing_ready", "load_step_missing_out", "loop_missing_vout",
              "leakage_missing_divider", "slope_missing_gain", "comparator_missing_strobe", "comparator_stuck",
              "fbswitch_missing_plot", "fbswitch_missing_current", "cosim_missing_strobe", "cosim_never_ready",
              "reducer_missing_vector", "reducer_short_run", "core_gain_missing_load", "line_step_missing_vector",
