@@ -5,17 +5,8 @@ HULDO is a capacitor-free 1.2 V low-dropout regulator for the analog rail of an 
 readout chip, in the SKY130 kit. It runs from 1.6 to 2.0 V and supplies 0 to 10 mA into a 100 pF
 rail from -40 to 85 C, with about 10 uVrms of output noise from 100 Hz to 100 kHz. At every
 power-up it trims the offset of its error amplifier with a 5-bit successive-approximation search,
-so the output lands within 3 mV of 1.2 V at every corner. Two RC-differentiator spike reducers
+so the output lands within 4 mV of 1.2 V at every corner. Two RC-differentiator spike reducers
 raise the amplifier's drive while the output steps.
-
-Every figure below names the run that made it and says whether it comes from the extracted core
-(the amplifier, trim DAC and both reducers as drawn, with their wiring capacitance, and the other
-blocks as schematics), from the schematic, from the loop model or from the logic. Unless stated
-otherwise the run is the CI run of commit 2ffcc54 on 2026-12-25 (``bash .ci/run`` in a fresh clone
-with an empty HOME, which runs ``signoff run`` on signoff/huldo.toml and signoff/huldo_core.toml),
-called "the sign-off run" here. Its table of rows calls every
-regulator figure "on the schematic", although each bench simulated the core extracted by Magic;
-signoff/pending lists that as a tool item.
 
 Block diagram
 -------------
@@ -71,7 +62,8 @@ Ports
      - 1.2 V, 0 to 10 mA, 100 pF rail
    * - VREF
      - input
-     - 0.9 V through 1 kOhm
+     - 0.9 V through 1 kOhm. VREF should not rise ahead of VIN, since with VIN below REF the
+       feedback switches conduct and REF lifts VOUT (up to 0.53 V while VIN is under 0.5 V at tt).
    * - IBIAS
      - input
      - 5 uA into an NMOS diode
@@ -81,7 +73,8 @@ Ports
    * - EN
      - input
      - high enables; each rising edge starts a calibration. EN must stay low until VIN is within
-       range, since the logic has no power-on reset.
+       range, since the logic has no power-on reset. With EN tied to VIN the supply-ramp bench
+       starts only because its logic model begins in reset (see Start-up).
    * - READY
      - output
      - high once the loop is closed, 36 clock cycles (18 us) after EN rises
@@ -119,63 +112,92 @@ fixed seeds.
 Start-up
 --------
 
-While EN is low the pass gate is pulled to VIN and VOUT discharges through the divider. Once EN
-rises and has been synchronised, the logic shorts both amplifier inputs to VREF, lets them settle
-for four cycles and tries each trim bit for four cycles, the comparator deciding in the fourth.
-It then releases SHORT and HOLD, and raises READY and BOOST_EN eight cycles later. The start-up at
-tt in the sign-off run (extracted core, logic in d_cosim) is below. Calibration ends 17.5 us after
-EN at every corner.
+While EN is low the logic is in reset: HOLD pulls the pass gate to VIN and the rail discharges
+through the divider. Once EN rises and has been synchronised, the logic shorts both amplifier
+inputs to VREF, lets them settle for four cycles and tries each trim bit for four cycles, the
+comparator deciding in the fourth. It then releases SHORT and HOLD, and raises READY and BOOST_EN
+eight cycles later. Every start-up bench begins from a discharged rail (VOUT at 0 V, the pass gate
+at VIN, the logic in reset). Calibration ends 17.5 us after EN at every corner, and the start-up
+at tt is below (extracted core, logic in d_cosim). When the loop closes VOUT peaks at about 1.27 V
+before it settles.
 
 .. image:: startup_tt.png
+
+A second bench ramps VIN from 0 to the corner's supply in 10 us with EN tied to VIN, the bias
+current following VIN and the reference and clock present from the start. READY comes 21.5 /
+23.0 / 22.5 us after the ramp starts at tt / ss_cold / ff_hot, with the same trimmed error as the
+steady start-up. The logic leaves reset halfway up the ramp and starts its search at 7.0 / 8.5 /
+8.0 us, with VIN at 1.26 / 1.36 / 1.60 V, so the first trim bit is tried before VIN has settled.
+While VIN is under 0.5 V the reference lifts VOUT to 0.53 / 0.42 / 0.44 V through the feedback
+switches, which cannot turn off with VIN below REF. The bench starts in reset only because the
+logic's simulation model does, and silicon logic would need a power-on reset to be safe with EN
+tied to VIN. Until one is built, keep EN low until VIN is in range.
 
 Results
 -------
 
 .. include:: results_table.rst
 
-The drawn core on its own (``signoff run signoff/huldo_core.toml`` in the sign-off run): DRC
-clean in Magic and in the kit's KLayout deck, LVS matched (89 devices, 15 ports), 40,795 um2,
-2,467 fF of wiring capacitance, and an open-loop DC gain of 46.9 dB at ss_cold, 51.8 dB at tt and
-52.6 dB at ff_hot against the 46 dB that the output error needs.
+At the three corners the error before trim equals the error after it. Without mismatch the
+pair's offset is well under one trim step (0.5 mV at the input), so the search ends at code 16,
+the code that the untrimmed bench holds, and both benches see the same circuit. In the mismatch
+run 18 of the 20 samples end at code 16 too, so their offset at the calibration point is also
+under one step, and the spread of their error, 0.69 to 3.23 mV, comes from mismatch that the
+trim does not null. Two samples end at code 17: in one the error falls from
+1.06 to 1.00 mV, in the other it rises from 0.84 to 1.72 mV, because the trim nulls the offset
+where OUT meets DIODE during calibration while the error is read at no load and at 10 mA
+(signoff/pending, trim_residue).
+
+The drawn core on its own (``signoff run signoff/huldo_core.toml``): DRC clean in Magic and in the
+kit's KLayout deck, LVS matched (89 devices, 15 ports), 40,795 um2, 2,467 fF of wiring
+capacitance, and an open-loop DC gain of 51.8 / 46.9 / 52.6 dB at tt / ss_cold / ff_hot against
+the 46 dB that the output error needs.
 
 Undershoot and overshoot miss their 60 mV by a factor of two to three, and the output turns more
 than twice beyond 6 mV after each edge. These rows stay open after six recorded design attempts
-(doc/attempts, and doc/design_notes.rst, load-step attempts). An integrator who needs the 60 mV must add charge on
-the rail: the model's frame below gives the droop to expect.
+(doc/attempts, and doc/design_notes.rst, load-step attempts). An integrator who needs the 60 mV
+must hold the rail up with charge of its own during the first hundred nanoseconds of a step.
+Size it from the transistor figures, 162.4 / 125.1 / 184.7 mV at tt / ss_cold / ff_hot for 10 mA
+in 0.3 us, and not from the loop model, whose undershoot reads 9.1 / 2.2 / 6.6 % low (147.5 /
+122.4 / 172.6 mV). As a first estimate, not simulated, the charge that the rail loses at ff_hot,
+100 pF times 184.7 mV, held to 60 mV needs about 310 pF on the rail in all. Extra capacitance
+also lowers the output pole, so the loop margin at no load must be checked again with it.
 
 Quiescent current
 -----------------
 
 The no-load current at tt is 107.6 uA from the transistor run, in which the logic runs in d_cosim
 and draws nothing. The logic's own current at 2 MHz after READY is 1.58 uA (2.85 uW at the tt,
-25 C, 1.8 V Liberty, from OpenSTA's power report of the routed block in the flow bench of the
-sign-off run, with the clock running and the data inputs at rest), so the total is 109.2 uA against
-120 uA. The higher activity during the 18 us of calibration was not estimated.
+25 C, 1.8 V Liberty, from OpenSTA's power report of the routed block in the flow bench, with the
+clock running and the data inputs at rest), so the total is 109.2 uA against 120 uA. The higher activity during the 18 us of calibration was not estimated.
 
 Load steps
 ----------
 
-The load bench steps 0 to 10 mA and back with 0.3 us edges into the 100 pF rail (extracted core,
-the sign-off run). The shaded band is the specification's 60 mV.
+The load bench steps 0 to 10 mA and back with 0.3 us edges into the 100 pF rail (extracted core).
+The shaded band is the specification's 60 mV.
 
 .. image:: load_edges.png
 
-The same bench with steps of 1 and 3 mA gives 63.7 / 45.1 / 98.0 mV and 98.6 / 81.8 / 110.8 mV of
-undershoot and 64.2 / 53.9 / 61.3 mV and 87.6 / 76.5 / 95.3 mV of overshoot at tt / ss_cold /
-ff_hot. After every step VOUT settles with under 0.002 mV of ripple, but it crosses the 6 mV band
-7 to 24 times on the way, because both reducers fire in bursts; those extrema rows stay open
-(doc/attempts). On a line step of VIN from 1.6 to 2.0 V in 1 us and back the reducers add
-1.32 / 3.27 / 0 mV to VOUT's deviation at tt / ss_cold / ff_hot, since the undershoot side holds its
-input from VIN; that row is open too. VOUT moves by at most 0.24 mV when BOOST_EN falls.
+The same bench with steps of 1 and 3 mA gives 63.7 / 45.1 / 98.0 mV and 98.6 / 81.8 / 110.8 mV of undershoot and 64.2 / 53.9 / 61.3 mV and
+87.6 / 76.5 / 95.3 mV of overshoot at tt / ss_cold / ff_hot. After every step VOUT settles with under
+0.002 mV of ripple, but it crosses the 6 mV band 7 to 24 times on the way, because both
+reducers fire in bursts; those extrema rows stay open (doc/attempts). On a line step of VIN from
+1.6 to 2.0 V in 1 us and back the reducers add 1.32 / 3.27 / 0 mV to VOUT's deviation at tt / ss_cold /
+ff_hot, since the undershoot side holds its input from VIN; that row is open too. VOUT moves by at
+most 0.24 mV when BOOST_EN falls.
 
 Loop gain and supply rejection
 ------------------------------
 
-The loop is broken at the divider tap. At no load the crossover lies at 1.65 MHz at tt, 2.09 MHz at
-ss_cold and 1.43 MHz at ff_hot, with 55.5 degrees of margin at worst (ff_hot). At 10 mA the output
-pole moves up and the margin is over 100 degrees. PSRR at 100 kHz is 25.6 dB at worst (ff_hot,
-1.6 V). Outside the locked corners PSRR falls to 23.9 dB at ff, 85 C, 2.0 V with high passives
-(doc/design_review.rst, Crossings), which signoff/pending lists.
+The loop is broken at the divider tap and measured by double injection, a voltage and then a
+current injected at the break, so that neither the divider's 3 kOhm nor the gates at FB load the
+result. At no load the crossover lies at 1.64 / 2.06 / 1.42 MHz at tt / ss_cold / ff_hot, with 52.6 / 52.4 / 53.2 degrees of
+phase margin and 15.2 / 11.4 / 17.3 dB of gain margin. At 10 mA the output pole moves up: the phase margin is
+107.9 / 95.2 / 101.7 degrees and the gain margin 10.7 / 9.2 / 13.1 dB, the smallest at ss_cold. Outside the locked corners the no-load margin falls to 47.7 degrees at ss,
+-40 C, 1.6 V with low passives (doc/design_review.rst, Crossings), which signoff/pending lists.
+PSRR at 100 kHz is 25.65 dB at worst (ff_hot, 1.6 V). Outside the locked corners PSRR falls to 23.9 dB
+at ff, 85 C, 2.0 V with high passives, which is listed too.
 
 .. image:: loop_gain.png
 
@@ -184,9 +206,9 @@ pole moves up and the margin is over 100 degrees. PSRR at 100 kHz is 25.6 dB at 
 Noise
 -----
 
-Output noise density at 10 mA from .noise, with the reference's noise excluded (extracted core,
-the sign-off run): 9.39 / 8.09 / 10.76 uVrms from 100 Hz to 100 kHz at tt / ss_cold / ff_hot.
-Flicker noise of the input pair dominates below a few kilohertz.
+Output noise density at 10 mA from .noise, with the reference's noise excluded (extracted core):
+9.39 / 8.09 / 10.76 uVrms from 100 Hz to 100 kHz at tt / ss_cold / ff_hot. Flicker noise of the input pair
+dominates below a few kilohertz.
 
 .. image:: noise_density.png
 
@@ -194,34 +216,89 @@ Loop model and the readout frame
 --------------------------------
 
 The Verilog-A model (model/huldo_loop.va) is fitted at each corner by the model bench from block
-benches on the extracted core: the pass device's current law and capacitances, the amplifier's
-gain, pole and lag, both reducers' slope currents with their dead zone, clamp, lag and division by
-the pass current, and the input noise. Its undershoot is 20.04 / 13.03 / 15.33 % smaller than the
-transistors' at tt / ss_cold / ff_hot, against the 20 % allowed, so the row misses at tt and is
-listed: the model's amplifier reaches its sinking current along one small-signal lag, where the
-transistors give part of it at once and the rest over about 200 ns (doc/design_notes.rst, Model of
-the rebuilt reducers). Its overshoot is within 1.6 to 2.8 % of the transistors'. The model's noise
-figure, 9.25 against 9.39 uVrms at tt, comes from the fitted noise density, not from a noise run
-of the model.
+benches on the extracted core: the pass device's current law and capacitances, the capacitance
+that the tgate, pullup and comparator add at the pass gate, the lag from VOUT into FB, the
+amplifier's pair with its tail, lag and mirror (the DIODE node's capacitance and diode law) and
+the trim current, both reducers' slope currents with their dead zone, clamp, lag and division by
+the pass current, and the amplifier's input noise from a bench of the core alone. The model then
+runs its own load step, .noise and loop gain, and the model bench prints each beside the
+transistors' at the same corner:
+
+.. list-table:: Model against the extracted core, CI run of 101f671
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Undershoot, 0 to 10 mA in 0.3 us, model / transistors (mV)
+     - 147.5 / 162.4
+     - 122.4 / 125.1
+     - 172.6 / 184.7
+   * - Overshoot, model / transistors (mV)
+     - 130.4 / 125.3
+     - 119.1 / 115.7
+     - 145.1 / 141.8
+   * - Output noise at 10 mA, model / transistors (uVrms)
+     - 9.34 / 9.39
+     - 8.18 / 8.09
+     - 10.68 / 10.76
+   * - Phase margin at no load, model / transistors (deg)
+     - 54.4 / 52.6
+     - 54.0 / 52.4
+     - 53.0 / 53.2
+   * - Gain margin at no load, model / transistors (dB)
+     - 14.3 / 15.2
+     - 10.5 / 11.4
+     - 16.4 / 17.3
+   * - Phase margin at 10 mA, model / transistors (deg)
+     - 106.2 / 107.9
+     - 98.5 / 95.2
+     - 99.5 / 101.7
+   * - Gain margin at 10 mA, model / transistors (dB)
+     - 16.5 / 10.7
+     - 13.9 / 9.2
+     - 19.4 / 13.1
+   * - Amplifier sink 10 ns into a 0.15 V step of FB, model / transistors (uA)
+     - 4.9 / 8.8
+     - 5.3 / 10.1
+     - 4.5 / 8.3
+   * - Amplifier sink 200 ns into that step, model / transistors (uA)
+     - 12.4 / 12.5
+     - 12.3 / 12.6
+     - 12.2 / 12.4
+
+The agreement row allows the model's undershoot to differ from the transistors' by 20 %; it reads
+low by 9.1 / 2.2 / 6.6 %. Most of the remaining gap lies in the first 10 ns of a large step, where the
+core's amplifier sinks about twice what the model does (doc/design_notes.rst, Model amplifier's
+mirror and feedback lag). The model's noise is within 1.1 % of the transistors'. Its
+phase margin sits within 3.3 degrees of the transistors' at both loads, and its gain margin
+at 10 mA reads 4.7 to 6.3 dB high, so the model is not the place to judge the 10 mA gain margin.
 
 .. image:: model_step.png
 
-The readout frame is 64 lines of 10 us. In each line the 10 mA column load is on for 5 us, with
-0.3 us edges, after a 5 us lead-in. On the model the frame's worst droop is 130 mV at tt, 109 mV
-at ss_cold and 156 mV at ff_hot, and its worst overshoot 123, 112 and 139 mV. VOUT settles into
-6 mV within 0.88 us of every line edge. The droop misses the specification's 60 mV for the same
-reason as the load step.
+The readout frame (model/frame.py) is 32 lines. Each line has a reset phase and a signal phase,
+each 1 to 2 us long and each drawing its own current between 2 and 10 mA, from a generator seeded
+with 2026, with 0.3 us edges. The columns start from no load 5 us before the first line and return
+to it for 10 us of blanking after the last, so the frame has 65 edges in 106 us. Droop, overshoot
+and settling are read against the level that the model's own DC sweep gives at the current then
+flowing. On the model the frame's worst droop is 140.7 / 112.7 / 165.2 mV at tt / ss_cold / ff_hot, on the
+first edge from no load; between lines the worst droop is 22.2 / 17.1 / 27.5 mV. The worst overshoot is
+123.0 / 111.4 / 134.2 mV, on the return to no load. VOUT settles into 6 mV within 0.89 us of every
+edge, before the next one comes, and the blanking shows 0 mV of ripple. The droop
+misses the specification's 60 mV for the same reason as the load step.
 
 .. image:: frame_tt.png
 
 Calibration logic
 -----------------
 
-The logic (rtl/huldo_cal.sv) passes its self-checking bench in Icarus with 0 failures in 25,694
-checks over 503 calibrations, and its reset test with no unknown output. Routed by the stock
-OpenROAD flow for sky130hd it has 112 cells in 1,181 um2, no routing or antenna violation, and
-0.22 ns of worst hold slack (fast corner) and 238.7 ns of worst setup slack (slow corner) with a
-5 % derate. These figures are from the logic and flow benches of the sign-off run.
+The logic (rtl/huldo_cal.sv) passes its self-checking bench in Icarus with 0 failures in 77,070 checks over 1,509 calibrations against a
+behavioural amplifier whose gain is 37.1, 46 and 52.6 dB in turn, the range of the extracted core
+from the calibration point at ss_cold to 1 mA at ff_hot, and its reset test with no unknown
+output. Routed by the stock OpenROAD flow for sky130hd it has 112 cells in 1,181 um2, no
+routing or antenna violation, and 0.22 ns of worst hold slack (fast corner) and 238.7 ns of
+worst setup slack (slow corner) with a 5 % derate.
 
 Drawn core
 ----------
@@ -232,9 +309,17 @@ The rows from the bottom are the input pair (ABBA four times with dummies), its 
 the tail, the mirror, the trim DAC's 4 x 8 unit array and its switches, and the two reducers with
 their MIM capacitors. The picture is drawn by tools/plot_layout.py from ``make layout``.
 
-Plots
------
+Runs and tools
+--------------
+
+Every figure in this datasheet, its curves and its results table comes from the CI run of commit 101f671 on 2026-12-25
+(``bash .ci/run`` in a fresh clone with an empty HOME, which runs ``signoff run`` on
+signoff/huldo.toml and signoff/huldo_core.toml), unless a figure names another run. "Extracted
+core" means the amplifier, trim DAC and both reducers as drawn, with their wiring capacitance, and
+the other blocks as schematics. signoff's own table of rows calls every regulator figure "on the
+schematic", although each bench simulated the core extracted by Magic; signoff/pending lists that
+as a tool item.
 
 The curves are drawn by tools/plot_datasheet.py and the results table is typed out by
-tools/datasheet_table.py, both run by ``make datasheet-plots RUN="..."`` from the run folders
-that a whole ``signoff run signoff/huldo.toml`` leaves in build/signoff/huldo/spec.
+tools/datasheet_table.py, both run by ``make datasheet-plots RUN="..."`` from the run folders that
+a whole ``signoff run signoff/huldo.toml`` leaves in build/signoff/huldo/spec.

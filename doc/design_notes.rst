@@ -719,9 +719,9 @@ Where the gap comes from, found in scratch runs at tt on the transistors and on 
   level during a 4 V/us fall (so that the load division follows a moving pass current) made the
   division softer and the agreement 22.5 %.
 
-The model's amplifier therefore needs a large-signal lag of its own, fitted from a step of the
-amplifier on its own, while its small-signal pole stays the one read from the AC run. That is the
-next step for the model's loop; until then signoff/pending lists the agreement row at tt.
+The model's amplifier therefore needed a large-signal lag of its own, fitted from a step of the
+amplifier on its own, while its small-signal pole stays the one read from the AC run. That lag is
+the mirror, and with it the agreement row is met (Model amplifier's mirror and feedback lag).
 
 The planted fault that moves the model
 --------------------------------------
@@ -747,12 +747,12 @@ Long noise record on the model
 
 ``make model-records`` refits the model at tt through the model bench on the extracted core and
 records 10 ms of output noise at 10 mA, driven by a seeded input-noise record shaped from the
-fitted white and flicker density. It was run on 2026-12-24 at commit 489fe12 and took 1 min 30 s.
-The model's .noise gives 9.24 uVrms from 100 Hz to 100 kHz (the transistors' .noise at tt in the
-sign-off run gives 9.39 uVrms). The record gives 8.91 uVrms in the same band, and its own input
-record, referred to the output by the loop's DC ratio, 9.00 uVrms. The record is 3.5 % under the
-.noise; the shortfall was not traced, and at 10 ms the record's lowest decade holds only a few
-cycles of 100 Hz.
+fitted noise of the amplifier, the divider and the run switch. It was run on 2026-12-25 on the
+tree of commit 101f671 and took 2 min 48 s. The model's .noise gives 9.34 uVrms from 100 Hz to
+100 kHz (the transistors' .noise at tt in the CI run of 101f671 gives 9.39 uVrms). The record
+gives 9.02 uVrms in the same band, and its own input record, referred to the output by the loop's
+DC ratio, 9.10 uVrms. The record is 3.5 % under the .noise; the shortfall was not traced, and at
+10 ms the record's lowest decade holds only a few cycles of 100 Hz.
 
 Overshoot push divided by the load
 ----------------------------------
@@ -841,3 +841,152 @@ figures that only the lost commits made keep their commit's name with "of the lo
 history": the undershoot side of attempt 5, whose netlist was not kept, the cells of attempt 6
 before M24, the model's agreement before M24 and the output error before M24. None of them is a
 figure of the present cut.
+
+Model noise from the amplifier alone
+------------------------------------
+
+The model's noise figure was the transistors' own output density, fitted and integrated, so it
+agreed by construction and the model was never simulated for noise. The amplifier's input noise
+is now fitted from a bench of the core alone (benches/model_amp_noise.sp): FB on a source, REF at
+0.9 V through a noiseless resistor, and OUT driving the pass gate through the closed tgate with
+the pullup and the comparator on it, held at the 10 mA gate level by a 1 GH inductor so that the
+amplifier sees its real load at noise frequencies. ngspice refers the OUT noise to FB, and a white
+plus flicker fit from 100 Hz to 100 kHz goes into the model card. The model adds the thermal noise
+of the divider's Thevenin resistance and of the run switch (measured in benches/model_pass.sp),
+which the transistors' .noise shows at 1.1 uV of the 9.4 uV at tt and 2.2 uV at ss_cold, where the
+switch is 3 kOhm. The pass device (0.02 uV) and the nulling resistor (0.1 uV) are left out. The
+model's own .noise at 10 mA (benches/model_fitted_noise.sp) is then compared with the transistors'.
+
+Readout frame of reset and signal phases
+----------------------------------------
+
+The first readout frame was the 10 mA load step 64 times over, so its droop repeated the step
+(135.445 mV against the model step's 135.415 mV at tt in the CI run of 850e14d). The frame is now
+32 lines, each a reset and a signal phase of 1 to 2 us with its own current between 2 and 10 mA,
+drawn from a seeded generator (model/frame.py, seed 2026), with 0.3 us edges. Each phase's droop,
+overshoot and settling are read against the level that the model's own DC sweep of the load gives
+at the current then flowing, since most edges come before the one before has fully settled, and an
+edge that has not settled when the next one comes is carried on until a later phase settles.
+
+The first cut of the new frame kept 2 mA flowing before and after the lines. The planted Miller
+fault then settled in 0.38 us at tt (``signoff sim signoff/huldo.toml model --corner tt,ss_cold``
+in a patched scratch copy of efbd2ab), because at 2 mA the output pole sits well above the
+crossover and the loop is damped whatever the Miller capacitor. The frame now starts from no load
+and returns to it for 10 us of blanking after the last line, where the loop has its least margin.
+In the same scratch copy the fault then settled in 5.8 us at ss_cold. A limit cycle of a few
+millivolts at no load can stay inside the 6 mV band, so the frame also reads the peak-to-peak of
+VOUT over the blanking's last 2 us (frame_ripple, against the ripple row's 2 mV). In the fault run
+of the CI run of 101f671, with the model's mirror (below), the faulted model's loop has -4.1 /
+-11.6 / -0.8 degrees of margin at no load against the transistors' -8.8 / -15.9 / -0.6 at tt /
+ss_cold / ff_hot, so the frame never settles at tt and ss_cold and settles in 9.86 us at ff_hot,
+and its blanking shows 22 / 39 / 13 mV of ripple. The frame_settle row catches the fault.
+
+Reset state at the DC point
+---------------------------
+
+d_cosim holds every output low at the DC point, before the logic has run. For every output but
+HOLD that is the reset value, but HOLD low closes the loop, so the start-up bench began from a
+regulated rail (VOUT 1.188 V at t = 0). An initial condition cannot move HOLD_D, which a
+dac_bridge drives as an ideal source: with ``.ic`` on HOLD, RUN, the pass gate and VOUT the
+logic's reset value reached the kit buffers only about 2 ns after t = 0, and in that time the pass
+gate fell from 1.8 to 1.31 V and VOUT rose to 5.5 mV at tt. Switches that held HOLD and RUN for
+the first 10 ns worked, but they stood between the logic's buffers and the analog blocks. HOLD now
+crosses the d_cosim boundary inverted (rtl/huldo_cal_cosim.sv) and its dac_bridge turns it back
+(spice/logic.spice), so HOLD is asserted from the DC point on, and the start-up decks
+(benches/power_up.inc) set only ``.ic v(VOUT)=0``. At t = 0 VOUT is 0 V and the pass gate sits at
+VIN at every corner. The start-up figures did not move, since in the old runs VOUT had fallen to
+about 0 V by the time HOLD was released at 13.5 us.
+
+No power-on reset with EN tied to VIN
+-------------------------------------
+
+The supply-ramp bench (benches/startup_ramp.sp) ties EN to VIN through 50 Ohm. The logic's input
+bridges switch at half the corner's supply, so EN and the clock's high level cross that threshold
+together and the logic sees three clock edges within 1.4 ns and passes both synchroniser stages at
+once. The first trim bit is then decided near VIN = 1.58 V at tt, with the ramp still running, and
+READY still comes with the same trimmed error as the steady start-up. The bench starts in reset
+only because the d_cosim wrapper forces EN low over its first picoseconds. Logic on a rising VIN
+would power up in unknown states and see no falling edge of EN, so tying EN to VIN needs a
+power-on reset (a VIN detector that holds the logic's EN low until VIN is in range). That block is
+not built; signoff/pending lists it and the datasheet asks for EN low until VIN is in range.
+
+Reference ahead of the supply
+-----------------------------
+
+On the supply ramp the 0.9 V reference is up from t = 0, and VOUT reaches 0.44 V while VIN is only
+0.20 V at tt (up to 0.23 V above VIN at tt, 0.17 V at ss_cold, 0.18 V at ff_hot). With VIN under
+REF the SHORT and RUN switches cannot turn off, so REF drives FB and, through the run switch, the
+divider and VOUT. Nothing is damaged at these levels, but a rail that must stay at 0 V until VIN is
+up needs REF to follow VIN, or switches whose gates do not depend on VIN. The datasheet gives the
+condition. When the loop closes from a discharged rail VOUT peaks at 1.270 / 1.265 / 1.262 V at
+tt / ss_cold / ff_hot before it settles, on the steady start-up as on the ramp; no row covers that
+overshoot.
+
+Loop gain by double injection
+-----------------------------
+
+The loop bench broke the loop between FB_TAP and FB_RUN and drove FB_RUN from an ideal source. The
+divider's Thevenin resistance (2.6 to 3.3 kOhm) then no longer fed the capacitance at FB (the
+large gates of the self-cascode pair), so the loop gain left out most of the 5 to 12 ns lag from
+VOUT into FB: about half of it at ss_cold and nine tenths at ff_hot, where the run switch's own
+resistance is small. The model, whose loop now carries that lag, sat 3 to 4 degrees below the
+bench. The loop bench now injects a voltage and then a current at the same break and combines
+them (Middlebrook's double injection, benches/loop_injection.inc), which is not loaded by either
+side. At no load the margin is 52.6 / 52.4 / 53.2 degrees at tt / ss_cold / ff_hot, against
+55.7 / 56.4 / 55.5 degrees from the voltage injection alone, and 10 mA keeps over 95 degrees (CI run of 101f671).
+
+``signoff sim review/crossings.toml loop`` at the crossings (commit c764cfb) then gave 47.7 degrees
+at no load at ss, -40 C, 1.6 V with low passives, under the phase_margin row's 50 degrees; every
+other crossing keeps 50.7 degrees or more. In a scratch copy the nulling resistor was drawn at
+7.8 kOhm (L = 35) and at 13.3 kOhm (L = 60) in place of 10 kOhm: the first gave 45.7 degrees at
+that crossing and 49.9 at tt, the second 46.5 there and 45.0 at ss_cold, and PSRR at 100 kHz
+moved by under 0.1 dB. The resistor stays at 10 kOhm, and the crossing is listed (pm_crossings).
+A larger Miller capacitor would buy margin at the cost of the PSRR crossings, which are already
+listed.
+
+Model amplifier's mirror and feedback lag
+-----------------------------------------
+
+The model's amplifier was a tanh of the pair through one 21 ns lag, and it sank too much too
+early: on a 0.15 V step of FB with OUT held the core sinks 8.8 uA within 10 ns and then creeps to
+12.5 uA at 200 ns. The creep is the mirror. The FB-side current charges the DIODE node, whose
+capacitance (the two 160/2 pfet gates and the trim DAC, 2.5 pF at tt) is read from the mirror's
+pole in the AC run, and in weak inversion its time constant is C n Ut over the diode current, so
+it grows as the FB side turns off. The model now has that node with the diode law fitted from
+V(DIODE) in the DC sweep, the tail and trim currents from two operating points, the lag from VOUT
+into FB (6.0 ns at tt, 11.8 ns at ss_cold, 4.9 ns at ff_hot, benches/model_feedback.sp) and the
+0.37 pF that the closed tgate, the pullup and the comparator hang on OUT (benches/model_pass.sp).
+Each was fitted from its block bench, and each step was run through the model bench at all three
+corners, the last in the CI run of 101f671 and the others in a working copy before it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - Undershoot, model against transistors (tt / ss_cold / ff_hot)
+     - Agreement
+   * - One lag (CI run of 2ffcc54)
+     - 129.8 / 108.8 / 156.4 against 162.4 / 125.1 / 184.7 mV
+     - 20.04 / 13.03 / 15.33 %
+   * - Mirror node, diode law, tail and trim currents
+     - 135.7 / 108.8 / 162.0 mV
+     - 16.39 / 13.05 / 12.27 %
+   * - Then the lag from VOUT into FB
+     - 142.5 / 118.6 / 167.2 mV
+     - 12.26 / 5.24 / 9.50 %
+   * - Then the capacitance on OUT (kept)
+     - 147.5 / 122.4 / 172.6 mV
+     - 9.14 / 2.17 / 6.57 %
+
+A lag on the pair's input voltage before the tanh, tried at tt only, gave 146.1 mV and moved the
+source current at 10 ns further from the core's, so it was not kept. The step check of the model
+bench still shows the first 10 ns short: the model sinks 4.9 uA where the core sinks 8.8 uA at tt,
+and the 200 ns figure agrees within 2 %. The core's REF side answers a large step faster than its
+small-signal lag, probably through the tail node.
+
+The model's gain margin at 10 mA stays 4.7 to 6.3 dB above the transistors' in the CI run of
+101f671, and 0.9 to 1.0 dB below it at no load. The core's
+transconductance above 10 MHz has more excess phase from the mirror and the tail than the fitted
+lags give, and the model has no tgate resistance (0.7 dB). A fit of two poles and a right-half-plane
+zero over 1 to 60 MHz moved it toward the transistors but lowered the model's undershoot, so it was
+not kept.

@@ -8,6 +8,9 @@ and the test or run that covers each one, with its result on the schematic netli
 ``signoff run`` are the whole sign-off run of signoff/huldo.toml on 2026-12-24; the others are
 ``signoff sim signoff/huldo.toml BENCH --corner C`` runs made the same day (``make review-runs``
 and ``make review-mismatch``), outside CI.
+Findings 22 to 28 come from a later review of the regulator with its core drawn, its loop model,
+logic, flow and datasheet, and findings 29 to 34 from a review of the revised reducer plan; each
+of those rows names its own run.
 
 .. list-table::
    :header-rows: 1
@@ -243,6 +246,57 @@ and ``make review-mismatch``), outside CI.
        with a 3 mA knee (attempt 5) oscillated at a steady 1 mA and was not kept.
      - ``load_step`` on the extracted core: overshoot 184 / 156 / 210 mV before, 125 / 116 /
        142 mV in the CI run of 2ffcc54. The undershoot knee stays at 0.4 mA. Partly fixed.
+   * - 24
+     - The model's noise agreement was circular: the fit integrated its own fit of the transistor
+       regulator's density and printed it as the model's (9.2493 uVrms from the transistor file
+       alone at tt), and the model was never simulated for noise.
+     - serious
+     - The amplifier's input noise is fitted from a bench of the core alone (FB to OUT, OUT
+       loaded by the tgate, pullup, comparator and pass gate); the model adds the divider's and
+       the run switch's thermal noise and runs its own .noise at 10 mA.
+     - Model bench in the CI run of 101f671: 9.34 / 9.39, 8.18 / 8.09 and 10.68 / 10.76 uVrms, model against transistors, at tt / ss_cold /
+       ff_hot. Met.
+   * - 25
+     - The readout frame was the load step repeated: frame droop 135.445 mV against the model
+       step's 135.415 mV at tt.
+     - moderate
+     - A frame of 32 lines of seeded reset and signal phases, 1 to 2 us long and 2 to 10 mA each,
+       from and back to no load, read against the model's own load line (model/frame.py); a
+       ripple row on the blanking.
+     - frame_droop, frame_settle and frame_ripple in the CI run of 101f671: droop 140.7 / 112.7 / 165.2 mV (first edge
+       from no load; 22.2 / 17.1 / 27.5 mV between lines), settling 0.84 / 0.75 / 0.89 us, ripple
+       0 mV. The droop stays listed with the undershoot row's attempts.
+   * - 26
+     - The start-up bench started from a regulated rail: d_cosim's outputs are low at the DC point,
+       so the loop was closed before EN rose.
+     - moderate
+     - HOLD crosses the d_cosim boundary inverted, so the logic's reset state holds the pass gate
+       at VIN from the DC point; the rail starts at 0 V. A second bench ramps VIN from 0 in 10 us
+       with EN tied to VIN. It starts in reset only because the logic model does, so a power-on
+       reset is listed (power_on_reset).
+     - startup, startup_late, startup_gap and startup_ramp at every corner in the CI run of 101f671: READY
+       at 17.5 us after EN, and 21.5 / 23.0 / 22.5 us after the ramp starts, output error at most 3.72 mV.
+       Met.
+   * - 27
+     - Figures in the documents did not match the run they named (model agreement 16.1522 % and
+       frame droop 135.445 mV in CI against 16.38 % and 135.1 mV in the README).
+     - moderate
+     - The README, datasheet, plots and results table are regenerated from one CI run, named in
+       each; "same values" is written only where two runs' values.csv were compared.
+     - The CI run of 101f671, and the CI run of the commit that adds the documents, whose values.csv was
+       compared with it.
+   * - 28
+     - Model details: fit.figures accepted nan and inf; the model's amplifier sank its current into
+       VIN; nothing compared the model's loop with the transistors'; the logic bench's amplifier had
+       46 dB where the core has 37 dB at the calibration point at ss_cold; the gain margin was not
+       printed.
+     - minor
+     - nan and inf refused; the sink goes into VSS; the model bench prints the model's and the
+       transistors' phase and gain margins at 0 and 10 mA from their own .ac runs; the logic bench
+       runs every sequence at 37.1, 46 and 52.6 dB; the loop bench prints the gain margin, and it
+       now measures by double injection (doc/design_notes.rst, Loop gain by double injection).
+     - Known-answer tests (model_reading, model_sink, model_loop_margins, loop_three_poles,
+       loop_double_injection); logic bench 0 failures in 77,070 checks over 1,509 calibrations; loop bench in the CI run of 101f671: gain margin 15.2 / 11.4 / 17.3 dB at no load and 10.7 / 9.2 / 13.1 dB at 10 mA.
    * - 29
      - Rest-current mismatch could close the reducers' dead zone and put a standing current
        into OUT, where 1 uA moves VOUT by about 10 mV.
@@ -327,7 +381,7 @@ of commit 6aa743c of the lost working history (doc/design_notes.rst, Lost workin
      - 125 / 116 mV
      - 9
      - 26.80 dB at 2.0 V
-     - 56.4 / 101.5 deg
+     - 52.4 / 95.2 deg
      - 8.1 uVrms
    * - ss, -40 C, 1.6 V, passives low
      - 2.47 / 2.47 mV
@@ -335,7 +389,7 @@ of commit 6aa743c of the lost working history (doc/design_notes.rst, Lost workin
      - 113 / 117 mV
      - 9
      - 28.64 dB at 2.0 V
-     - 51.2 / 103.0 deg
+     - 47.7 / 97.8 deg (missed)
      - 8.0 uVrms
    * - ss, 85 C, 1.6 V, passives high
      - 2.08 / 2.08 mV
@@ -343,7 +397,7 @@ of commit 6aa743c of the lost working history (doc/design_notes.rst, Lost workin
      - 214 / 162 mV
      - 11
      - 24.55 dB at 1.6 V (missed)
-     - 56.8 / 113.7 deg
+     - 53.9 / 108.0 deg
      - 11.0 uVrms
    * - ff, 85 C, 1.6 V, passives low
      - 2.22 / 2.22 mV
@@ -351,7 +405,7 @@ of commit 6aa743c of the lost working history (doc/design_notes.rst, Lost workin
      - 181 / 147 mV
      - 9
      - 25.65 dB at 1.6 V
-     - 53.1 / 104.1 deg
+     - 50.7 / 100.6 deg
      - 10.8 uVrms
    * - ff, 85 C, 2.0 V, passives high
      - 4.59 / 4.59 mV
@@ -359,8 +413,14 @@ of commit 6aa743c of the lost working history (doc/design_notes.rst, Lost workin
      - 206 / 144 mV
      - 13
      - 23.88 dB at 1.6 V (missed)
-     - 62.2 / 117.1 deg
+     - 59.6 / 111.6 deg
      - 10.9 uVrms
+
+The margin column is from ``signoff sim review/crossings.toml loop`` at commit c764cfb, after the
+loop bench moved to double injection (doc/design_notes.rst, Loop gain by double injection); the
+other columns are from the run of 2ffcc54, whose circuit is the same. With the corrected
+measurement the no-load margin misses the phase_margin row's 50 degrees at ss, -40 C, 1.6 V with
+low passives (47.7 degrees), which signoff/pending lists as pm_crossings.
 
 The quiescent current row holds at typical only, as the specification gives it, so signoff's
 "missed" for iq at one crossing is not a miss of the row; with low passives the divider draws more,

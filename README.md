@@ -48,9 +48,10 @@ The tests are the ones CI runs, which build from source and sign off every confi
     bash .ci/run
 
 Other benches run one at a time by name, for example
-`signoff sim signoff/huldo.toml load_step --corner tt`: untrimmed, load_step, load_step_1ma,
-load_step_3ma, line_step, boost_shift, noise, psrr, loop, model, logic, flow, and the block benches
-comparator, fbswitch, leakage, reducer and cosim.
+`signoff sim signoff/huldo.toml load_step --corner tt`: startup_late, startup_gap, startup_ramp,
+untrimmed, load_step, load_step_1ma, load_step_3ma, line_step, boost_shift, noise, psrr, loop,
+model, logic, flow, and the block benches comparator, fbswitch, leakage, reducer and cosim. Add
+`--samples 0` to leave out the mismatch samples of a bench's rows.
 `make datasheet-plots RUN="..."` redraws the datasheet's curves and table from a whole sign-off
 run. Records too long for CI are make targets whose results are in doc/design_notes.rst and
 doc/design_review.rst: `make model-records` (10 ms of output noise on the model),
@@ -66,9 +67,9 @@ in SIGNOFF OPEN, and signoff/pending lists each open item with its reason.
 
 ## Results
 
-Figures from the CI run of commit 2ffcc54 on 2026-12-25: `bash .ci/run` in a fresh clone with an
+Figures from the CI run of commit 101f671 on 2026-12-25: `bash .ci/run` in a fresh clone with an
 empty HOME, which ran `signoff run` on both configurations and the project's tests and passed in
-11 min 16 s on this 8-core machine. "Extracted" means the core (amplifier, trim DAC and both
+12 min 7 s on this 8-core machine. "Extracted" means the core (amplifier, trim DAC and both
 reducers) as drawn in layout/huldo_core.tcl and extracted with its wiring capacitance, with the
 other blocks as schematics and the logic in d_cosim; signoff's own table calls these figures "on
 the schematic", which signoff/pending lists as a tool item. Per-corner figures are in the datasheet.
@@ -79,15 +80,15 @@ the schematic", which signoff/pending lists as a tool item. Per-corner figures a
 | Output error after start-up, every corner | at most 12 mV | 3.72 mV | ff_hot | extracted | 8.28 mV | met |
 | Output error after trim, 0 to 10 mA | at most 6 mV | 3.72 mV | ff_hot | extracted | 2.28 mV | met |
 | Output error after trim, 20 mismatch samples | at most 6 mV | 3.23 mV | tt sample 6 | extracted | 2.77 mV | met |
-| Output error before trim (code 16) | printed | 1.85 to 3.72 mV | every corner | extracted | | measured |
-| Enable to calibration done and output within 1 % | at most 30 us | 17.5 us | every corner | extracted | 12.5 us | met |
+| Output error before trim (code 16) | printed | 1.85 to 3.72 mV, 3.23 mV over 20 samples | every corner | extracted | | measured |
+| Enable to calibration done and output within 1 %, from a discharged rail | at most 30 us | 17.5 us | every corner | extracted | 12.5 us | met |
 | No-load quiescent current | at most 120 uA | 107.6 uA, 109.2 uA with the logic | tt | extracted, flow | 10.8 uA | met |
 | Undershoot, 0 to 10 mA in 0.3 us | at most 60 mV | 184.7 mV (162.4 tt, 125.1 ss_cold) | ff_hot | extracted | -124.7 mV | missed, pending |
 | Overshoot, 10 to 0 mA in 0.3 us | at most 60 mV | 141.8 mV (125.3 tt, 115.7 ss_cold) | ff_hot | extracted | -81.8 mV | missed, pending |
 | Output noise, 100 Hz to 100 kHz, 10 mA | at most 60 uVrms | 10.8 uVrms | ff_hot | extracted | 49.2 uVrms | met |
 | PSRR at 100 kHz, 10 mA, 1.6 to 2.0 V | at least 25 dB | 25.65 dB | ff_hot, 1.6 V | extracted | 0.65 dB | met |
-| Phase margin, 0 and 10 mA | at least 50 deg | 55.5 deg | ff_hot, no load | extracted | 5.5 deg | met |
-| Model undershoot against the transistors | at most 20 % | 20.04 % (13.03 ss_cold, 15.33 ff_hot) | tt | model | -0.04 % | missed, pending |
+| Phase margin, 0 and 10 mA, by double injection | at least 50 deg | 52.4 deg | ss_cold, no load | extracted | 2.4 deg | met |
+| Model undershoot against the transistors | at most 20 % | 9.14 % (2.17 ss_cold, 6.57 ff_hot) | tt | model | 10.86 % | met |
 | Logic bench failures | 0 | 0 | | RTL in Icarus | | met |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus | | met |
 | Routing and antenna violations of the logic | 0 | 0 | | routed logic | | met |
@@ -100,10 +101,12 @@ The project's own rows:
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
+| Start of a 10 us VIN ramp, EN tied to VIN, to READY and output within 1 % | at most 30 us | 23.0 us (21.5 tt, 22.5 ff_hot) | ss_cold | extracted | met |
+| Output error after that start-up | at most 6 mV | 3.72 mV | ff_hot | extracted | met |
 | Settling after each 10 mA edge into 6 mV | at most 2 us | 1.01 us | ff_hot | extracted | met |
 | Settling, 20 mismatch samples | at most 2 us | 1.02 us | tt sample 8 | extracted | met |
 | Extrema beyond 6 mV after each 10 mA edge | at most 2 | 11 (7 tt, 9 ss_cold) | ff_hot | extracted | missed, pending |
-| Extrema, 20 mismatch samples | at most 2 | 9 (5 at best) | tt sample 7 | extracted | missed, pending |
+| Extrema, 20 mismatch samples | at most 2 | 9 (5 at best) | tt sample 9 | extracted | missed, pending |
 | Steady ripple at 10 mA and no load, corners and samples | at most 2 mV | 0 mV | | extracted | met |
 | Extrema after the 0 to 1 mA edges | at most 2 | 24 (8 tt, 9 ss_cold) | ff_hot | extracted | missed, pending |
 | Ripple after the 1 mA edges | at most 2 mV | 0.002 mV | ss_cold | extracted | met |
@@ -114,52 +117,60 @@ The project's own rows:
 | Pass leak with its gate at VIN, share of the divider current | at most 50 % | 7.6 % | ff_hot | schematic leaves | met |
 | Comparator decision on 1 mV at the calibration level | at most 250 ns | 186.5 ns | ss_cold | schematic | met |
 | Wrong comparator decisions | 0 | 0 | every corner | schematic | met |
-| Worst droop over one readout frame | at most 60 mV | 156.4 mV | ff_hot | model | missed, pending |
-| Worst settling over one readout frame | at most 2 us | 0.88 us | ff_hot | model | met |
+| Worst droop over one readout frame | at most 60 mV | 165.2 mV (27.5 mV between lines) | ff_hot | model | missed, pending |
+| Worst settling over one readout frame | at most 2 us | 0.89 us | ff_hot | model | met |
+| Ripple at no load after the readout frame | at most 2 mV | 0 mV | every corner | model | met |
 
-Against the previous sign-off run (commit 7251d4e) the rebuilt reducers cut the overshoot from
-184 / 156 / 210 to 125 / 116 / 142 mV at tt / ss_cold / ff_hot and left the undershoot at
-162 / 125 / 185 mV (162 / 124 / 183 before); the records are doc/attempts/load_step_4.rst to
-load_step_6.rst. The ideal bound in this loop (`make review-bound`, both reducers replaced by an
-ideal element with a 3 ns lag and a 1 ns second pole) is 83 / 65 / 95 mV of undershoot and
+The loop bench also prints the gain margin: 15.2 / 11.4 / 17.3 dB at no load and 10.7 / 9.2 /
+13.1 dB at 10 mA (tt / ss_cold / ff_hot). The model bench prints the model's own noise, phase and
+gain margins beside the transistors'. Its noise is within 1.1 % of theirs and its phase margin
+within 3.3 degrees, while its gain margin at 10 mA reads 4.7 to 6.3 dB high (doc/datasheet.rst,
+Loop model and the readout frame).
+
+The ideal bound of the spike reducers in this loop (`make review-bound`, both reducers replaced by
+an ideal element with a 3 ns lag and a 1 ns second pole) is 83 / 65 / 95 mV of undershoot and
 69 / 55 / 80 mV of overshoot; with a 2 ns second pole it fires in bursts. The present reducers
-respond after 10 to 15 ns, which is why both spike rows and every extrema row stay open. The
-output error at ff_hot rose from 2.49 to 3.72 mV: at no load and 85 C the overshoot reducer's
-steering node sits a few millivolts under OUT and draws a little current out of it (doc/design_notes.rst,
-Steering node under OUT at no load and 85 C).
+respond after 10 to 15 ns, which is why both spike rows and every extrema row stay open (records
+in doc/attempts/load_step_1.rst to load_step_6.rst).
 
 The drawn core (signoff/huldo_core.toml, kind analog) ends in SIGNOFF PASS: DRC clean, LVS matched
 (89 devices, 15 ports), 40,795 um2, 2,467 fF of wiring capacitance. The regulator
 (signoff/huldo.toml) ends in SIGNOFF OPEN. Undershoot, overshoot, the extrema rows, the line step
 and the frame's droop stay open after the recorded design attempts (doc/attempts and
-doc/design_notes.rst), and the model's agreement misses at tt by 0.04 % (doc/design_notes.rst,
-Model of the rebuilt reducers). The four planted faults are caught: the isolation gate's two
-controls swapped in the assembly fail the typical output-error row (1,935 mV), the Miller capacitor
-typed a tenth of its size makes the model's frame settle in 4.75 us against 2 us, one input-pair
-finger drawn on the other side fails LVS, and the comparator decision inverted in the logic gives
-505 bench failures.
+doc/design_notes.rst). signoff/pending also lists parts not yet built or met outside the locked
+corners, among them a power-on reset for EN tied to VIN and the phase margin at one crossing. The
+four planted faults are caught: the isolation gate's two controls swapped in the assembly fail the
+typical output-error row (1,935.8 mV), the Miller capacitor typed a tenth of its size leaves the
+model's frame unsettled to its end at tt and ss_cold and settling in 9.86 us at ff_hot against
+2 us, one input-pair finger drawn on the other side fails LVS, and the comparator decision
+inverted in the logic gives 1,515 bench failures over the three amplifier gains.
 
 ## Calibration logic
 
 The logic's bench (`logic`, benches/logic/run.sh) compiles rtl/huldo_cal.sv in Icarus with a
-behavioural amplifier, trim DAC and comparator (gain 200, 0.5 mV per code, OUT settling in 195 ns,
-1 mV rms of seeded comparator noise). It sweeps the offset from -10 to +10 mV in eighths of a code,
-drops EN on every clock edge of a calibration, calibrates again after READY, and checks the
-sequence edge by edge. The reset test counts output bits that are unknown after EN falls and after
-the first clock with EN high. The flow bench (`flow`, flow/run.sh) takes the logic through the
+behavioural amplifier, trim DAC and comparator (0.5 mV per code, OUT settling in 195 ns, 1 mV rms
+of seeded comparator noise) and runs every sequence at three amplifier gains, 37.1, 46 and
+52.6 dB, the range of the extracted core from the calibration point at ss_cold to 1 mA at ff_hot.
+It sweeps the offset from -10 to +10 mV in eighths of a code, drops EN on every clock edge of a
+calibration, calibrates again after READY, and checks the sequence edge by edge. The reset test
+counts output bits that are unknown after EN falls and after the first clock with EN high. The
+flow bench (`flow`, flow/run.sh) takes the logic through the
 stock OpenROAD flow for sky130hd, at the slow (ss, -40 C, 1.6 V) and fast (ff, 100 C, 1.95 V)
 Liberty with a 5 % derate and a 2 MHz clock (flow/huldo_cal.sdc), then times the routed block in
 OpenSTA one corner at a time and takes its power at typical.
 
 ## Loop model
 
-The Verilog-A model (model/huldo_loop.va, compiled by OpenVAF) carries the amplifier's gain, pole
-and lag, the pass device's current law from weak into strong inversion with its capacitances, the
-Miller branch, the divider, both spike reducers (each a slope current past a dead zone, with its
-clamp and lag, divided by the pass current), and white and flicker noise at the amplifier input.
-The model bench (model/fit.py) fits it at each corner from block benches on the extracted core,
-compares its load step with the transistors' and runs a readout frame of 64 lines of 10 us, each
-with the 10 mA column load on for 5 us with 0.3 us edges.
+The Verilog-A model (model/huldo_loop.va, compiled by OpenVAF) carries the amplifier's pair with
+its tail, lag and mirror (the DIODE node and its diode law) and the trim current, the lag from VOUT
+into FB, the pass device's current law from weak into strong inversion with its capacitances and
+the load that the tgate, pullup and comparator add at its gate, the Miller branch, the divider,
+both spike reducers (each a slope current past a dead zone, with its clamp and lag, divided by the
+pass current), and the noise of the amplifier, the divider and the run switch. The model bench
+(model/fit.py) fits it at each corner from block benches on the extracted core, then runs the
+model's own load step, .noise and loop gain at 0 and 10 mA and prints each beside the transistors',
+and runs a readout frame (model/frame.py) of 32 lines of seeded reset and signal phases, 1 to 2 us
+long and 2 to 10 mA each, from and back to no load.
 
 ## Files
 
