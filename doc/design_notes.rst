@@ -654,8 +654,10 @@ the command of the model bench. It runs four block benches on the extracted core
 leaves (benches/model_pass.sp, model_amp.sp, model_reducer.sp and model_noise.sp), fits the
 parameters with a small bounded least-squares routine in numpy, and then runs the load step on the
 transistors (benches/model_load_step.sp, the load_step bench's stimulus and measure) and on the
-model (benches/model_step.sp). The readout frame (benches/model_frame.sp) has 64 lines of 10 us,
-each with the column load of 10 mA on for 5 us, with 0.3 us edges.
+model (benches/model_step.sp). The readout frame (benches/model_frame.sp) then had 64 lines of
+10 us, each with the column load of 10 mA on for 5 us, with 0.3 us edges. The benches and the frame
+have grown since (Model noise from the amplifier alone, Readout frame of reset and signal phases,
+Model amplifier's mirror and feedback lag).
 
 Failures met while building it:
 
