@@ -295,7 +295,7 @@ of those rows names its own run.
        transistors' phase and gain margins at 0 and 10 mA from their own .ac runs; the logic bench
        runs every sequence at 37.1, 46 and 52.6 dB; the loop bench prints the gain margin, and it
        now measures by double injection (doc/design_notes.rst, Loop gain by double injection).
-     - Known-answer tests (model_reading, model_sink, model_loop_margins, loop_three_poles,
+     - Known-answer tests (model_figures_finite, model_sink, model_loop_margins, loop_three_poles,
        loop_double_injection); logic bench 0 failures in 77,070 checks over 1,509 calibrations; loop bench in the CI run of 101f671: gain margin 15.2 / 11.4 / 17.3 dB at no load and 10.7 / 9.2 / 13.1 dB at 10 mA.
    * - 29
      - Rest-current mismatch could close the reducers' dead zone and put a standing current
