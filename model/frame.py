@@ -32,19 +32,8 @@ def frame_end(frame=FRAME):
     return starts[-1] + frame["tail"]
 
 
-def frame_load(frame=FRAME):
-    """The load as a PWL source line for the frame deck, each edge a ramp of frame["edge"]."""
-    starts, currents = frame_pattern(frame)
-    before = frame["current_idle"]
-    points = [(0.0, before)]
-    for start, current in zip(starts, currents):
-        points += [(start, before), (start + frame["edge"], current)]
-        before = current
-    text = " ".join(f"{time:.6e} {current:.6e}" for time, current in points)
-    return f"Iload VOUT 0 PWL({text})\n"
-
-
-def load_at(time_points, frame=FRAME):
+def load_corners(frame=FRAME):
+    """Times and currents of the load's corners, each edge a ramp of frame["edge"]."""
     starts, currents = frame_pattern(frame)
     before = frame["current_idle"]
     times = [0.0]
@@ -53,7 +42,17 @@ def load_at(time_points, frame=FRAME):
         times += [start, start + frame["edge"]]
         values += [before, current]
         before = current
-    return np.interp(time_points, times, values)
+    return times, values
+
+
+def frame_load(frame=FRAME):
+    """The load as a PWL source line for the frame deck."""
+    text = " ".join(f"{time:.6e} {current:.6e}" for time, current in zip(*load_corners(frame)))
+    return f"Iload VOUT 0 PWL({text})\n"
+
+
+def load_at(time_points, frame=FRAME):
+    return np.interp(time_points, *load_corners(frame))
 
 
 def static_level(currents, levels):
