@@ -410,17 +410,27 @@ def close(got, want, tolerance):
     return abs(got - want) <= tolerance * abs(want)
 
 
+def accepted(attempts, error):
+    """The message of the first attempt that runs without raising error, or None when every one is refused."""
+    for call, message in attempts:
+        try:
+            call()
+        except error:
+            continue
+        return message
+    return None
+
+
 def model_reading():
     fit = load_fit()
     found = fit.figures("undershoot_mv = 1.5e+02\nnoise\nsettle_us = 9.3e-01\n")
     if found != {"undershoot_mv": 150.0, "settle_us": 0.93}:
         return False, f"figures read {found}"
-    for case, columns in [("model_table_garbled.txt", 2), ("model_frame_known.txt", 3), ("model_missing.txt", 2)]:
-        try:
-            fit.read_table(CASES / case, columns)
-            return False, f"{case} was accepted"
-        except fit.FitError:
-            pass
+    wrong = accepted([(lambda case=case, columns=columns: fit.read_table(CASES / case, columns), f"{case} was accepted")
+                      for case, columns in [("model_table_garbled.txt", 2), ("model_frame_known.txt", 3), ("model_missing.txt", 2)]],
+                     fit.FitError)
+    if wrong:
+        return False, wrong
     return True, "figures read, garbled, short and missing tables refused"
 
 
@@ -486,11 +496,10 @@ def model_mirror():
     got, _ = fit.fit_mirror(vsg, fb_current, itail, itrim, ut)
     if abs(got["vsg_mirror"] - 1.02) > 1e-3 or not close(got["n_mirror"], 2.2, 0.01):
         return False, f"mirror law gave {got}"
-    try:
-        fit.fit_mirror(vsg, np.full_like(vsg, itrim + 0.1e-6), itail, itrim, ut)
-        return False, "a sweep with the mirror off was fitted"
-    except fit.FitError:
-        pass
+    wrong = accepted([(lambda: fit.fit_mirror(vsg, np.full_like(vsg, itrim + 0.1e-6), itail, itrim, ut),
+                       "a sweep with the mirror off was fitted")], fit.FitError)
+    if wrong:
+        return False, wrong
     frequency = 10 ** np.arange(4, 9.01, 0.05)
     s = 2j * np.pi * frequency
     diode = -0.73 / ((1 + s * 23e-9) * (1 + s * 5e-9)) + 0.05
@@ -500,13 +509,11 @@ def model_mirror():
     doublet = fit.mirror_doublet(np.array([0.0, 1e12j]), 23e-9)
     if abs(doublet[0] - 1) > 1e-9 or abs(doublet[1] - 0.5) > 1e-3:
         return False, f"the doublet runs from {doublet[0]:.3f} to {doublet[1]:.3f}, not 1 to 0.5"
-    for response, span, words in [(-diode, frequency, "a DIODE that rises with FB"),
-                                  (diode[frequency <= 5e6], frequency[frequency <= 5e6], "a DIODE response ending at 5 MHz")]:
-        try:
-            fit.fit_mirror_pole(span, response)
-            return False, f"{words} was fitted"
-        except fit.FitError:
-            pass
+    wrong = accepted([(lambda: fit.fit_mirror_pole(frequency, -diode), "a DIODE that rises with FB was fitted"),
+                      (lambda: fit.fit_mirror_pole(frequency[frequency <= 5e6], diode[frequency <= 5e6]),
+                       "a DIODE response ending at 5 MHz was fitted")], fit.FitError)
+    if wrong:
+        return False, wrong
     return True, "diode law and pole within 2 %, doublet from 1 to 0.5, an idle mirror, a reversed and a short response refused"
 
 
@@ -519,24 +526,19 @@ def model_feedback():
     tau = fit.fit_feedback_lag(frequency, tap, 0.75)
     if not close(tau, 6e-9, 0.02):
         return False, f"feedback lag read as {tau * 1e9:.3f} ns against 6 ns"
-    for call, words in [(lambda: fit.fit_feedback_lag(frequency, 0.5 * tap, 0.75), "a tap at two thirds of the ratio"),
-                        (lambda: fit.fit_feedback_lag(frequency[frequency <= 2e6], tap[frequency <= 2e6], 0.75),
-                         "a sweep ending at 2 MHz")]:
-        try:
-            call()
-            return False, f"{words} was fitted"
-        except fit.FitError:
-            pass
+    wrong = accepted([(lambda: fit.fit_feedback_lag(frequency, 0.5 * tap, 0.75), "a tap at two thirds of the ratio was fitted"),
+                      (lambda: fit.fit_feedback_lag(frequency[frequency <= 2e6], tap[frequency <= 2e6], 0.75),
+                       "a sweep ending at 2 MHz was fitted")], fit.FitError)
+    if wrong:
+        return False, wrong
     got = fit.fit_network(frequency, 1e-9 + s * 0.37e-12)["cgate"]
     if not close(got, 0.37e-12, 0.01):
         return False, f"gate network read as {got * 1e12:.4f} pF against 0.37 pF"
-    for admittance, span, words in [(-(s * 0.37e-12), frequency, "a negative capacitance"),
-                                    (s[:8] * 0.37e-12, frequency[:8], "a sweep ending at 25 kHz")]:
-        try:
-            fit.fit_network(span, admittance)
-            return False, f"{words} was accepted"
-        except fit.FitError:
-            pass
+    wrong = accepted([(lambda: fit.fit_network(frequency, -(s * 0.37e-12)), "a negative capacitance was accepted"),
+                      (lambda: fit.fit_network(frequency[:8], s[:8] * 0.37e-12), "a sweep ending at 25 kHz was accepted")],
+                     fit.FitError)
+    if wrong:
+        return False, wrong
     return True, "feedback lag and gate capacitance within 2 %, wrong ratio, negative and short sweeps refused"
 
 
@@ -556,12 +558,10 @@ def model_step():
     broken = [(time_points, np.column_stack([rise, fall]), "swapped fall and rise"),
               (time_points[:1000], np.column_stack([fall, rise])[:1000], "a step ending at 200 ns"),
               (time_points, np.column_stack([np.where(time_points > 100e-9, np.nan, fall), rise]), "a step with missing samples")]
-    for times, current, words in broken:
-        try:
-            fit.step_figures(times, current, 50e-9, "")
-            return False, f"{words} was measured"
-        except fit.FitError:
-            pass
+    wrong = accepted([(lambda times=times, current=current: fit.step_figures(times, current, 50e-9, ""), f"{words} was measured")
+                      for times, current, words in broken], fit.FitError)
+    if wrong:
+        return False, wrong
     return True, "sink and source at 10 and 200 ns within 0.5 %, swapped, short and broken steps refused"
 
 
@@ -587,11 +587,10 @@ def model_reducer():
         return False, f"10 mA leaves {np.max(full) / np.max(late):.3f} of the idle boost"
     for garble, words in [(lambda boost: -boost, "a boost of the wrong sense"),
                           (lambda boost: np.where(np.arange(len(boost)) == 100, np.nan, boost), "a boost with a missing sample")]:
-        try:
-            fit.fit_reducer([(t, ramp, load, garble(boost)) for t, ramp, load, boost in cases])
-            return False, f"{words} was fitted"
-        except fit.FitError:
-            pass
+        wrong = accepted([(lambda: fit.fit_reducer([(t, ramp, load, garble(boost)) for t, ramp, load, boost in cases]),
+                           f"{words} was fitted")], fit.FitError)
+        if wrong:
+            return False, wrong
     return True, "every reducer parameter within 10 %, load division and lag kept, reversed and broken boosts refused"
 
 
@@ -613,18 +612,14 @@ def model_noise():
     got = fit.fit_noise(frequency, density)
     if not (close(got["noise_white"], 4e-16, 0.01) and close(got["noise_flicker"], 1.3e-12, 0.01)):
         return False, f"noise fit gave {got}"
-    for garble, words in [(lambda values: np.where(np.arange(len(values)) == 20, np.nan, values), "a density with a missing point"),
-                          (lambda values: -values, "a negative density")]:
-        try:
-            fit.fit_noise(frequency, garble(density))
-            return False, f"{words} was fitted"
-        except fit.FitError:
-            pass
-    try:
-        fit.fit_noise(frequency[:30], density[:30])
-        return False, "a density that stops at 3 kHz was fitted"
-    except fit.FitError:
-        return True, "white and flicker recovered within 1 %, broken and short densities refused"
+    wrong = accepted([(lambda: fit.fit_noise(frequency, np.where(np.arange(len(density)) == 20, np.nan, density)),
+                       "a density with a missing point was fitted"),
+                      (lambda: fit.fit_noise(frequency, -density), "a negative density was fitted"),
+                      (lambda: fit.fit_noise(frequency[:30], density[:30]), "a density that stops at 3 kHz was fitted")],
+                     fit.FitError)
+    if wrong:
+        return False, wrong
+    return True, "white and flicker recovered within 1 %, broken and short densities refused"
 
 
 def model_loop_margins():
@@ -761,16 +756,15 @@ def model_frame():
 
     # broken inputs
     time_points, out, level, _ = synthetic_frame(frame, settings, 0.1e-6)
-    broken = [(lambda: frame.frame_figures(time_points[:-3000], out[:-3000], level, settings), "a frame missing its end"),
-              (lambda: frame.frame_figures(time_points, np.where(time_points > 8e-6, np.nan, out), level, settings), "a frame with missing samples"),
-              (lambda: frame.static_level([0, 1e-3, 5e-3], [1.2, 1.2, 1.199]), "a load line short of 10 mA"),
-              (lambda: frame.static_level([0, 5e-3, 10e-3], [1.2, 0.6, 0.3]), "a load line that does not regulate")]
-    for call, words in broken:
-        try:
-            call()
-            return False, f"{words} was measured"
-        except frame.FrameError:
-            pass
+    wrong = accepted([
+        (lambda: frame.frame_figures(time_points[:-3000], out[:-3000], level, settings), "a frame missing its end was measured"),
+        (lambda: frame.frame_figures(time_points, np.where(time_points > 8e-6, np.nan, out), level, settings),
+         "a frame with missing samples was measured"),
+        (lambda: frame.static_level([0, 1e-3, 5e-3], [1.2, 1.2, 1.199]), "a load line short of 10 mA was measured"),
+        (lambda: frame.static_level([0, 5e-3, 10e-3], [1.2, 0.6, 0.3]), "a load line that does not regulate was measured")],
+        frame.FrameError)
+    if wrong:
+        return False, wrong
     return True, "seeded pattern in range, droop, overshoot and settling of two seeds, mirrored frame swaps them, ringing edge settles in a later phase, endless ringing has no settling time, a limit cycle inside the band read as ripple, broken inputs refused"
 
 
