@@ -630,7 +630,7 @@ def model_loop_margins():
         text = done.stdout + done.stderr
         return figures(text), [line for line in text.split("\n") if re.match(r"\s*(Error|ERROR)\b", line)]
 
-    got, errors = measured("model_loop_three_poles.cir")
+    got, errors = measured("loop_three_poles.sp")
     want = {"ugf_hz": (766.42e3, 1e3), "pm_deg": (67.60, 0.1), "gm_db": (12.04, 0.05)}
     wrong = [f"{name} = {got.get(name)}, expected {value}" for name, (value, tolerance) in want.items()
              if name not in got or abs(got[name] - value) > tolerance]
