@@ -36,15 +36,17 @@ build/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# the drawn core: Magic runs the hand-written script, which writes build/layout/huldo_core.gds (and .mag)
+# the drawn blocks: Magic runs each hand-written script, which writes build/layout/CELL.gds (and .mag);
+# layout/primitives.tcl holds the drawing primitives that the scripts share
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/huldo_core.gds
+DRAWN := huldo_core
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/huldo_core.gds: layout/huldo_core.tcl
-	@rm -rf build/layout && mkdir -p build/layout
-	$(MAGIC) layout/huldo_core.tcl > build/layout/magic.log 2>&1 </dev/null || { tail -20 build/layout/magic.log; exit 1; }
-	@! grep -q "^Error" build/layout/magic.log || { grep "^Error" build/layout/magic.log; rm -f $@; exit 1; }
-	@test -s $@ || { tail -20 build/layout/magic.log; echo "no $@"; exit 1; }
+build/layout/%.gds: layout/%.tcl layout/primitives.tcl
+	@mkdir -p build/layout && rm -f $@ build/layout/$*.mag
+	$(MAGIC) $< > build/layout/$*.log 2>&1 </dev/null || { tail -20 build/layout/$*.log; exit 1; }
+	@! grep -q "^Error" build/layout/$*.log || { grep "^Error" build/layout/$*.log; rm -f $@; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "no $@"; exit 1; }
 
 # doc/layout.png, the picture of the drawn core (committed; remake after a layout change)
 layout-plot: build/layout/huldo_core.gds

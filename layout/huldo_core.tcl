@@ -16,6 +16,8 @@
 # about the array's centre, with a dummy at each row end. Finger widths equal the schematic's fingers, so the
 # extracted devices fall in the same model bins.
 
+source [file join [file dirname [file normalize [info script]]] primitives.tcl]
+
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 # LAYOUT_PARTS and LAYOUT_CELL draw some of the parts alone, under another name, while drawing
 set parts [expr {[info exists env(LAYOUT_PARTS)] ? $env(LAYOUT_PARTS) : "ea trim_dac spike_under spike_over"}]
@@ -24,36 +26,6 @@ file mkdir $out
 cd $out
 drc off
 cellname rename (UNNAMED) $top
-
-# ---------------------------------------------------------------- drawing primitives (all in um)
-
-# snap to the 5 nm grid
-proc g {x} { return [format %.3f [expr {round($x / 0.005) * 0.005}]] }
-proc R {layer x1 y1 x2 y2} {
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-# via1 (Magic draws a via as its cut and least enclosure: 0.15 cut, 0.26 drawn) with metal1 and metal2 around it
-proc via1 {x y} {
-    R m1 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
-    R m2 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
-    R via1 [- $x 0.13] [- $y 0.13] [+ $x 0.13] [+ $y 0.13]
-}
-# via2 (0.2 cut, 0.28 drawn) with metal2 and metal3 around it
-proc via2 {x y} {
-    R m2 [- $x 0.185] [- $y 0.185] [+ $x 0.185] [+ $y 0.185]
-    R m3 [- $x 0.17] [- $y 0.17] [+ $x 0.17] [+ $y 0.17]
-    R via2 [- $x 0.14] [- $y 0.14] [+ $x 0.14] [+ $y 0.14]
-}
-# via3 (0.2 cut, 0.32 drawn) with metal3 and metal4 around it, 0.5 square for metal3's least area
-proc via3 {x y} {
-    R m3 [- $x 0.25] [- $y 0.25] [+ $x 0.25] [+ $y 0.25]
-    R m4 [- $x 0.25] [- $y 0.25] [+ $x 0.25] [+ $y 0.25]
-    R via3 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
-}
-proc + {a b} { expr {$a + $b} }
-proc - {a b} { expr {$a - $b} }
-proc / {a b} { expr {double($a) / $b} }
 
 # ---------------------------------------------------------------- rules used by the floor plan
 
@@ -165,22 +137,6 @@ proc mos {row model w l nf d gt s x y0 ybar_d ybar_s} {
     return $xend
 }
 
-# ---------------------------------------------------------------- taps and rings
-
-# a tap strip with its contacts under local interconnect
-proc tap {kind x1 y1 x2 y2} {
-    global TAPW
-    if {$kind eq "n"} { set t psubdiff; set tc psubdiffcont } else { set t nsubdiff; set tc nsubdiffcont }
-    R $t $x1 $y1 $x2 $y2
-    R $tc [+ $x1 0.12] [+ $y1 0.12] [- $x2 0.12] [- $y2 0.12]
-    # local interconnect 0.08 past the contacts along the strip
-    if {$x2 - $x1 > $y2 - $y1} {
-        R li [+ $x1 0.04] [+ $y1 0.12] [- $x2 0.04] [- $y2 0.12]
-    } else {
-        R li [+ $x1 0.12] [+ $y1 0.04] [- $x2 0.12] [- $y2 0.04]
-    }
-}
-
 # ---------------------------------------------------------------- a row of devices
 # devices: list of {name model w l nf d g s}. Draws the row with its ring base at y and returns the y where
 # the row's channel begins.
@@ -219,16 +175,6 @@ proc row {name kind devices y} {
         R nwell [- $x1 0.18] [- $y 0.18] [+ $x2 0.18] [expr {$yt + $TAPW + 0.18}]
     }
     return [expr {$ybar_s + 0.32 + 0.5}]
-}
-
-# ---------------------------------------------------------------- a MIM capacitor
-# W x L of capm on its metal3 bottom plate (0.3 around it), the top plate's contact 0.2 inside, metal4 on it
-proc mim {cx cy w l} {
-    set hw [/ $w 2]; set hl [/ $l 2]
-    R m3 [- $cx [+ $hw 0.3]] [- $cy [+ $hl 0.3]] [+ $cx [+ $hw 0.3]] [+ $cy [+ $hl 0.3]]
-    R mimcap [- $cx $hw] [- $cy $hl] [+ $cx $hw] [+ $cy $hl]
-    R mimcapcontact [- $cx [- $hw 0.2]] [- $cy [- $hl 0.2]] [+ $cx [- $hw 0.2]] [+ $cy [- $hl 0.2]]
-    R m4 [- $cx [- $hw 0.195]] [- $cy [- $hl 0.195]] [+ $cx [- $hw 0.195]] [+ $cy [- $hl 0.195]]
 }
 
 # ---------------------------------------------------------------- the row of capacitors and resistors
