@@ -9,7 +9,7 @@ CELLS := $(CORE_PARTS) $(LEAVES)
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists schematics check-schematics logic layout layout-plot venv startup datasheet-plots clean
+.PHONY: all netlists schematics check-schematics logic layout layout-plot venv startup datasheet-plots extraction-table clean
 all: netlists logic layout model venv
 
 # every cell, so that block benches can include a core part on its own
@@ -48,9 +48,12 @@ build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	@! grep -q "^Error" build/layout/$*.log || { grep "^Error" build/layout/$*.log; rm -f $@; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "no $@"; exit 1; }
 
-# doc/layout.png, the picture of the drawn core (committed; remake after a layout change)
-layout-plot: build/layout/huldo_core.gds
+# doc/layout.png (the core) and doc/layout_CELL.png (each other drawn block), committed; remake after a layout change
+layout-plot: layout
 	klayout -zz -r tools/plot_layout.py -rd gds=build/layout/huldo_core.gds -rd png=doc/layout.png
+	@for cell in $(filter-out huldo_core,$(DRAWN)); do \
+	  klayout -zz -r tools/plot_layout.py -rd gds=build/layout/$$cell.gds -rd png=doc/layout_$$cell.png || exit 1; \
+	done
 
 # the main job: start-up of the whole regulator at typical, plotted in build/plots/startup_tt.png
 startup: all
@@ -75,6 +78,13 @@ datasheet-plots: venv
 	@test -n "$(RUN)" || { echo 'name the run: make datasheet-plots RUN="CI run of COMMIT"'; exit 1; }
 	$(VENV_PYTHON) tools/plot_datasheet.py $(SPEC) doc --run "$(RUN)"
 	$(VENV_PYTHON) tools/datasheet_table.py $(SPEC)/values.csv doc/results_table.rst --run "$(RUN)"
+
+# doc/extraction_table.rst (committed): every row of signoff/huldo.toml in a run with the blocks as schematics
+# (BEFORE, its spec/values.csv, named BEFORE_RUN) beside the run in SPEC (named RUN), with the change
+extraction-table:
+	@test -n "$(BEFORE)" && test -n "$(BEFORE_RUN)" && test -n "$(RUN)" || { echo 'give BEFORE=values.csv BEFORE_RUN="CI run of C1" RUN="CI run of C2"'; exit 1; }
+	python3 tools/extraction_table.py $(BEFORE) $(SPEC)/values.csv signoff/huldo.toml doc/extraction_table.rst \
+	  --before-run "$(BEFORE_RUN)" --after-run "$(RUN)"
 
 logic: build/huldo_cal_cosim.vvp
 

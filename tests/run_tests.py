@@ -402,6 +402,51 @@ def datasheet_refused():
 
 
 SCRIPTS.update({"datasheet_worst": datasheet_worst, "datasheet_refused": datasheet_refused})
+
+
+# Extraction table (tools/extraction_table.py): worst per corner in both runs, the change, the margin mark
+
+def extraction_table():
+    spec = importlib.util.spec_from_file_location("extraction_table", ROOT / "tools/extraction_table.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def extraction_known():
+    """PSRR (lower bar) keeps its lowest figure and undershoot (upper bar) its highest, in either order; a change
+    past the first run's margin is marked, one inside it and one on a printed row are not."""
+    table = extraction_table()
+    limits = table.bars(CASES / "extraction_config/known.toml")
+    lines = table.compare(table.read(CASES / "extraction_before_known.csv"), table.read(CASES / "extraction_after_known.csv"), limits)
+    got = {(row, corner): (round(old, 3), round(new, 3), round(change, 3), past) for row, corner, old, new, change, _, past in lines}
+    want = {("psrr", "tt"): (25.5, 24.0, -1.5, True), ("undershoot", "tt"): (50.0, 58.0, 8.0, False),
+            ("undershoot", "ss_cold"): (40.0, 61.0, 21.0, True), ("undershoot_stretch", "tt"): (50.0, 95.0, 45.0, False)}
+    wrong = [f"{key}: {got.get(key)}, expected {value}" for key, value in want.items() if got.get(key) != value]
+    if set(got) != set(want):
+        wrong.append(f"lines {sorted(got)}")
+    if limits != {"psrr": (25, None), "undershoot": (None, 60), "undershoot_stretch": (None, None)}:
+        wrong.append(f"bars {limits}")
+    return not wrong, "; ".join(wrong) or "worst, change and margin as expected"
+
+
+def extraction_refused():
+    """A second run without a row or a corner of the first, a garbled run and a missing configuration stop the table."""
+    refused = []
+    cases = [("extraction_after_missing_row.csv", "extraction_config/known.toml"),
+             ("extraction_after_missing_corner.csv", "extraction_config/known.toml"),
+             ("datasheet_values_garbled.csv", "extraction_config/known.toml"),
+             ("extraction_after_known.csv", "extraction_config/nothing.toml")]
+    for after, config in cases:
+        done = subprocess.run([sys.executable, ROOT / "tools/extraction_table.py", CASES / "extraction_before_known.csv", CASES / after,
+                               CASES / config, "/dev/null", "--before-run", "a", "--after-run", "b"],
+                              capture_output=True, text=True, timeout=60)
+        if done.returncode != 0:
+            refused.append(after)
+    return len(refused) == len(cases), f"refused {len(refused)} of {len(cases)}"
+
+
+SCRIPTS.update({"extraction_known": extraction_known, "extraction_refused": extraction_refused})
 # Loop model fit (model/fit.py): known answers on synthetic data, and inputs that must be refused
 
 def load_fit():
