@@ -64,7 +64,7 @@ Ramplifier amplifier out 1.3Meg
 Cout out 0 0.15p
 X6 vin 0 out gate run run_n tgate
 X7 vin gate hold_n pullup
-X11 vin gate vout pass
+X11 vin gate vout 0 pass
 Vpass vout 0 0
 
 .control

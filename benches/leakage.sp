@@ -3,13 +3,13 @@ pass device leakage against the divider current, gate held at VIN
 * pass device's leak at VOUT = 1.2 V is well below the current the divider draws.
 Vin vin 0 {vdd}
 Vheld vout_held 0 1.2
-X1 vin vin vout_held pass
+X1 vin vin vout_held 0 pass
 Vdivider vout_divider 0 1.2
 X2 vout_divider tap 0 divider
 
 * pass device at the start of calibration, VOUT still at 0 V
 Vstart vout_start 0 0
-X3 vin vin vout_start pass
+X3 vin vin vout_start 0 pass
 
 .control
 set num_threads=1

@@ -30,7 +30,7 @@ Vhold HOLD 0 0
 Vstrobe CMPCLK 0 0
 Xisolate VIN 0 OUT GATE RUN HOLD tgate
 Xpullup VIN GATE RUN pullup
-Xpass VIN GATE VOUT pass
+Xpass VIN GATE VOUT 0 pass
 Xcompare VIN 0 OUT DIODE CMPCLK Q comparator
 Lhold OUT HELD 1g
 Vheld HELD 0 {gate_full}

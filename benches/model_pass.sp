@@ -3,7 +3,7 @@
 Vin VIN 0 {vdd}
 Vgate GATE 0 {vdd - 0.6} AC 1
 Vdrain DRAIN 0 1.2
-Xpass VIN GATE DRAIN pass
+Xpass VIN GATE DRAIN 0 pass
 
 Vtop TOP 0 1.2
 Xdivider TOP TAP 0 divider

@@ -20,7 +20,7 @@ Xshort VIN VSS VREF FB SHORT fbswitch
 * gate drive and output
 Xisolate VIN VSS OUT GATE RUN HOLD tgate
 Xpullup VIN GATE RUN pullup
-Xpass VIN GATE VOUT pass
+Xpass VIN GATE VOUT VSS pass
 
 * calibration comparator
 Xcompare VIN VSS OUT DIODE CMPCLK Q comparator

@@ -84,6 +84,10 @@ EXPECTED = {
     "core_swing_dip": {"gate_low": (0.25, 0.0005)},
     "core_swing_inverted": {"gate_low": (None, 0)},
     "core_swing_near_reference": {"gate_low": (None, 0)},
+    "pass_drive_known": {"drive_ma": (12.5, 0.001)},
+    "pass_drive_reversed": {"drive_ma": (None, 0)},
+    "pass_drive_wrong_drop": {"drive_ma": (None, 0)},
+    "pass_drive_low_gate": {"drive_ma": (None, 0)},
     "reducer_known": {"under_rest_ua": (0.02, 0.001), "over_rest_ua": (0.005, 0.001), "under_supply_ua": (10, 0.01),
                       "over_supply_ua": (6.5, 0.01), "under_5ns_ua": (5, 0.01), "under_10ns_ua": (30, 0.01),
                       "under_20ns_ua": (60, 0.01), "under_50ns_ua": (40, 0.01), "under_peak_ua": (80, 0.01), "under_after_ua": (1.01, 0.001),
@@ -120,7 +124,7 @@ MUST_FAIL = ["startup_missing_ready", "loop_injection_missing_source", "startup_
              "leakage_missing_divider", "slope_missing_gain", "comparator_missing_strobe", "comparator_stuck",
              "fbswitch_missing_plot", "fbswitch_missing_current", "cosim_missing_strobe", "cosim_never_ready",
              "reducer_missing_vector", "reducer_short_run", "core_gain_missing_load", "core_swing_missing_out", "line_step_missing_vector",
-             "boost_shift_missing_vector"]
+             "boost_shift_missing_vector", "pass_drive_missing_current"]
 
 
 def figures(text):
