@@ -54,6 +54,9 @@ EXPECTED = {
     "noise_known": {"noise_uvrms": (0.910, 0.005)},
     "noise_not_regulating": {"noise_uvrms": (None, 0)},
     "leakage_known": {"leak_share_pct": (25.0, 0.01)},
+    "divider_ratio_known": {"ratio": (0.7507478, 1e-6), "ratio_error_pct": (0.09970, 0.0001)},
+    "divider_ratio_ends_swapped": {"ratio": (0.2492522, 1e-6), "ratio_error_pct": (-66.7664, 0.001)},
+    "divider_ratio_dead_input": {"ratio": (None, 0), "ratio_error_pct": (None, 0)},
     "slope_bandpass": {"peak_db": (19.86, 0.05), "slope_pm_deg": (95.83, 0.1)},
     "slope_below_unity": {"peak_db": (-6.16, 0.05), "slope_pm_deg": (None, 0)},
     "leakage_reversed_divider": {"leak_share_pct": (None, 0)},
@@ -113,7 +116,7 @@ EXPECTED = {
 }
 # cases whose input is missing or garbled, so that ngspice must report an error
 MUST_FAIL = ["startup_missing_ready", "loop_injection_missing_source", "startup_ramp_missing_ready", "load_step_missing_out", "loop_missing_vout",
-             "leakage_missing_divider", "slope_missing_gain", "comparator_missing_strobe", "comparator_stuck",
+             "leakage_missing_divider", "divider_ratio_missing_tap", "slope_missing_gain", "comparator_missing_strobe", "comparator_stuck",
              "fbswitch_missing_plot", "fbswitch_missing_current", "cosim_missing_strobe", "cosim_never_ready",
              "reducer_missing_vector", "reducer_short_run", "core_gain_missing_load", "line_step_missing_vector",
              "boost_shift_missing_vector"]
