@@ -39,7 +39,7 @@ build/%.spice: xschem/%.sch xschem/xschemrc
 # the drawn blocks: Magic runs each hand-written script, which writes build/layout/CELL.gds (and .mag);
 # layout/primitives.tcl holds the drawing primitives that the scripts share
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := huldo_core
+DRAWN := huldo_core comparator
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/primitives.tcl

@@ -1,8 +1,10 @@
 * StrongARM comparator with set-reset latch
 .subckt comparator VIN VSS INP INN CLK Q
-XM1 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 mult=1 $ clocked tail; it settles at ground within a nanosecond, so the pair keeps its drive with inputs near 0.45 V
-XM2 DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.4 nf=1 mult=1 $ input pair, 2/0.4: about 8 fF of gate, 187 ns for 1 mV at the 0.454 V that calibration gives at ss, -40 C and 1.6 V, 6 mV offset sigma that the amplifier gain makes small
-XM3 DN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.4 nf=1 mult=1 $ input pair
+XM1 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 mult=1 $ clocked tail; it settles at ground within a nanosecond, so the pair keeps its drive with inputs near 0.45 V; two fingers of 1 um share TAIL on the pair's axis
+XM2A DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.4 nf=1 mult=1 $ input pair, 4/0.4 a side as two halves of 2/0.4 on the diagonals of a cross-quad: 16 fF of gate, 119 ns for 1 mV at the 0.451 V that calibration gives at ss, -40 C and 1.6 V, 4 mV offset sigma that the amplifier gain makes small; halves of 1 um lose a third of their current there to the narrow-width effect and take 274 ns
+XM2B DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.4 nf=1 mult=1 $ second INP half
+XM3A DN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.4 nf=1 mult=1 $ INN half, on the other diagonal
+XM3B DN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.4 nf=1 mult=1 $ second INN half
 XM4 XP XN DP VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 mult=1 $ latch NMOS, narrow to keep XP and XN light
 XM5 XN XP DN VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 mult=1 $ latch NMOS
 XM6 XP XN VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 mult=1 $ latch PMOS
