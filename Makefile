@@ -60,7 +60,7 @@ startup: all
 	signoff sim signoff/huldo.toml startup --corner tt --samples 0 -j 1
 	@mkdir -p build/plots
 	$(VENV_PYTHON) tools/plot_startup.py build/signoff/huldo.sim.startup/spec/startup/tt build/plots/startup_tt.png \
-	  "start-up at tt, extracted core (signoff sim startup)"
+	  "start-up at tt, extracted blocks (signoff sim startup)"
 
 # the Python packages of the model fit, the tests and the plot scripts, pinned, in a folder of their own
 VENV_PYTHON := build/venv/bin/python

@@ -151,13 +151,13 @@ def main():
         raise SystemExit(f"missing run folder {spec}")
     out.mkdir(parents=True, exist_ok=True)
 
-    plot_startup.draw(spec / "startup" / "tt", out / "startup_tt.png", f"start-up at tt, extracted core, {run}")
+    plot_startup.draw(spec / "startup" / "tt", out / "startup_tt.png", f"start-up at tt, extracted blocks, {run}")
     print(f"wrote {out / 'startup_tt.png'}")
-    load_edges(spec, out / "load_edges.png", f"load edges, extracted core, {run}")
-    loop_gain(spec, out / "loop_gain.png", f"loop gain at 0 and 10 mA, extracted core, {run}")
-    psrr(spec, out / "psrr.png", f"supply rejection, extracted core, {run}")
-    noise(spec, out / "noise_density.png", f"output noise density, extracted core, {run}")
-    model_step(spec, out / "model_step.png", f"load step, model against extracted core, {run}")
+    load_edges(spec, out / "load_edges.png", f"load edges, extracted blocks, {run}")
+    loop_gain(spec, out / "loop_gain.png", f"loop gain at 0 and 10 mA, extracted blocks, {run}")
+    psrr(spec, out / "psrr.png", f"supply rejection, extracted blocks, {run}")
+    noise(spec, out / "noise_density.png", f"output noise density, extracted blocks, {run}")
+    model_step(spec, out / "model_step.png", f"load step, model against extracted blocks, {run}")
     frame(spec, out / "frame_tt.png", f"readout frame at tt, loop model, {run}")
 
 

@@ -50,8 +50,11 @@ The tests are the ones CI runs, which build from source and sign off every confi
 Other benches run one at a time by name, for example
 `signoff sim signoff/huldo.toml load_step --corner tt`: startup_late, startup_gap, startup_ramp,
 untrimmed, load_step, load_step_1ma, load_step_3ma, line_step, boost_shift, noise, psrr, loop,
-model, logic, flow, and the block benches comparator, fbswitch, leakage, reducer and cosim. Add
-`--samples 0` to leave out the mismatch samples of a bench's rows.
+model, logic, flow, and the block benches comparator, fbswitch, leakage, reducer and cosim. Each
+drawn block has its own bench in its own configuration: core_gain and core_swing in
+signoff/huldo_core.toml, pass_drive in signoff/pass.toml, divider_ratio in signoff/divider.toml and
+comparator_decision in signoff/comparator.toml. Add `--samples 0` to leave out the mismatch
+samples of a bench's rows.
 `make datasheet-plots RUN="..."` redraws the datasheet's curves and table from a whole sign-off
 run. Records too long for CI are make targets whose results are in doc/design_notes.rst and
 doc/design_review.rst: `make model-records` (10 ms of output noise on the model),
@@ -62,7 +65,7 @@ ideal element), `make review-margins` and `make review-mismatch`
 
 `signoff` is a tool that the project needs: it is the sign-off command of the machine, and CI
 runs `signoff run` on each configuration in signoff/ (huldo.toml, the regulator; huldo_core.toml,
-the drawn core). Only a last line of SIGNOFF PASS is signed off. While a row is unmet the run ends
+pass.toml, divider.toml and comparator.toml, the drawn blocks, each judged on its own). Only a last line of SIGNOFF PASS is signed off. While a row is unmet the run ends
 in SIGNOFF OPEN, and signoff/pending lists each open item with its reason.
 
 ## Results
@@ -183,7 +186,7 @@ long and 2 to 10 mA each, from and back to no load.
 | benches/ | ngspice benches, their measurement blocks, and the logic's Icarus benches |
 | model/ | the Verilog-A loop model, its fit from the block benches and the long model records |
 | flow/ | the logic's OpenROAD flow script, settings, constraints and report reader |
-| layout/ | the Magic script that draws the core (make layout writes build/layout/huldo_core.gds) |
+| layout/ | the hand-written Magic scripts that draw the core, the pass stage, the divider and the comparator, and the primitives they share (make layout writes build/layout/CELL.gds) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | review/ | configurations and analysis benches for the runs outside CI (crossings, ideal reducers, slope-loop margin) |
 | tests/ | known-answer tests of the measurements, their inputs, and the planted faults |
