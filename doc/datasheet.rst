@@ -40,7 +40,8 @@ the undershoot side reads the pass current from a 1/1000 replica of the pass dev
 overshoot side steers its push away from OUT through a device whose gate is the pass gate itself.
 Both stay off until READY. The
 pass device is 2400/0.15 pfet_01v8 with a 7.2 pF MIM Miller capacitor and a 10 kOhm res_high_po
-nulling resistor, and the divider is four res_high_po units drawing 80 uA.
+nulling resistor, and the divider is four res_high_po units, each drawn as two halves in a common
+centroid, drawing 76.4 uA at tt. The comparator's input pair is 4/0.4 a side, drawn as a cross-quad.
 
 Ports
 -----
@@ -118,16 +119,16 @@ inputs to VREF, lets them settle for four cycles and tries each trim bit for fou
 comparator deciding in the fourth. It then releases SHORT and HOLD, and raises READY and BOOST_EN
 eight cycles later. Every start-up bench begins from a discharged rail (VOUT at 0 V, the pass gate
 at VIN, the logic in reset). Calibration ends 17.5 us after EN at every corner, and the start-up
-at tt is below (extracted core, logic in d_cosim). When the loop closes VOUT peaks at about 1.27 V
+at tt is below (extracted blocks, logic in d_cosim). When the loop closes VOUT peaks at about 1.27 V
 before it settles.
 
 .. image:: startup_tt.png
 
 A second bench ramps VIN from 0 to the corner's supply in 10 us with EN tied to VIN, the bias
-current following VIN and the reference and clock present from the start. READY comes 21.5 /
-23.0 / 22.5 us after the ramp starts at tt / ss_cold / ff_hot, with the same trimmed error as the
-steady start-up. The logic leaves reset halfway up the ramp and starts its search at 7.0 / 8.5 /
-8.0 us, with VIN at 1.26 / 1.36 / 1.60 V, so the first trim bit is tried before VIN has settled.
+current following VIN and the reference and clock present from the start. READY comes 22.0 /
+23.0 / 22.0 us after the ramp starts at tt / ss_cold / ff_hot, with the same trimmed error as the
+steady start-up. The logic leaves reset halfway up the ramp and starts its search at 7.5 / 8.5 /
+7.5 us, with VIN at 1.35 / 1.36 / 1.50 V, so the first trim bit is tried before VIN has settled.
 While VIN is under 0.5 V the reference lifts VOUT to 0.53 / 0.42 / 0.44 V through the feedback
 switches, which cannot turn off with VIN below REF. The bench starts in reset only because the
 logic's simulation model does, and silicon logic would need a power-on reset to be safe with EN
@@ -142,25 +143,23 @@ At the three corners the error before trim equals the error after it. Without mi
 pair's offset is well under one trim step (0.5 mV at the input), so the search ends at code 16,
 the code that the untrimmed bench holds, and both benches see the same circuit. In the mismatch
 run 18 of the 20 samples end at code 16 too, so their offset at the calibration point is also
-under one step, and the spread of their error, 0.69 to 3.23 mV, comes from mismatch that the
+under one step, and the spread of their error, 0.62 to 2.94 mV, comes from mismatch that the
 trim does not null. Two samples end at code 17: in one the error falls from
-1.06 to 1.00 mV, in the other it rises from 0.84 to 1.72 mV, because the trim nulls the offset
+1.15 to 0.91 mV, in the other it rises from 1.14 to 2.00 mV, because the trim nulls the offset
 where OUT meets DIODE during calibration while the error is read at no load and at 10 mA
 (signoff/pending, trim_residue).
 
-The drawn core on its own (``signoff run signoff/huldo_core.toml``): DRC clean in Magic and in the
-kit's KLayout deck, LVS matched (89 devices, 15 ports), 40,795 um2, 2,467 fF of wiring
-capacitance, and an open-loop DC gain of 51.8 / 46.9 / 52.6 dB at tt / ss_cold / ff_hot against
-the 46 dB that the output error needs.
+Each drawn block on its own, with its area, wiring capacitance and row, is in Drawn blocks below;
+each ends in SIGNOFF PASS in its own configuration.
 
 Undershoot and overshoot miss their 60 mV by a factor of two to three, and the output turns more
 than twice beyond 6 mV after each edge. These rows stay open after six recorded design attempts
 (doc/attempts, and doc/design_notes.rst, load-step attempts). An integrator who needs the 60 mV
 must hold the rail up with charge of its own during the first hundred nanoseconds of a step.
-Size it from the transistor figures, 162.4 / 125.1 / 184.7 mV at tt / ss_cold / ff_hot for 10 mA
-in 0.3 us, and not from the loop model, whose undershoot reads 9.1 / 2.2 / 6.6 % low (147.5 /
-122.4 / 172.6 mV). As a first estimate, not simulated, the charge that the rail loses at ff_hot,
-100 pF times 184.7 mV, held to 60 mV needs about 310 pF on the rail in all. Extra capacitance
+Size it from the transistor figures, 160.9 / 122.1 / 184.3 mV at tt / ss_cold / ff_hot for 10 mA
+in 0.3 us, and not from the loop model, whose undershoot reads 8.3 % low, 1.2 % high and 6.1 % low
+(147.6 / 123.6 / 173.1 mV). As a first estimate, not simulated, the charge that the rail loses at
+ff_hot, 100 pF times 184.3 mV, held to 60 mV needs about 310 pF on the rail in all. Extra capacitance
 also lowers the output pole, so the loop margin at no load must be checked again with it.
 
 Quiescent current
@@ -174,17 +173,17 @@ clock running and the data inputs at rest), so the total is 109.2 uA against 120
 Load steps
 ----------
 
-The load bench steps 0 to 10 mA and back with 0.3 us edges into the 100 pF rail (extracted core).
+The load bench steps 0 to 10 mA and back with 0.3 us edges into the 100 pF rail (extracted blocks).
 The shaded band is the specification's 60 mV.
 
 .. image:: load_edges.png
 
-The same bench with steps of 1 and 3 mA gives 63.7 / 45.1 / 98.0 mV and 98.6 / 81.8 / 110.8 mV of undershoot and 64.2 / 53.9 / 61.3 mV and
-87.6 / 76.5 / 95.3 mV of overshoot at tt / ss_cold / ff_hot. After every step VOUT settles with under
-0.002 mV of ripple, but it crosses the 6 mV band 7 to 24 times on the way, because both
-reducers fire in bursts; those extrema rows stay open (doc/attempts). On a line step of VIN from
-1.6 to 2.0 V in 1 us and back the reducers add 1.32 / 3.27 / 0 mV to VOUT's deviation at tt / ss_cold /
-ff_hot, since the undershoot side holds its input from VIN; that row is open too. VOUT moves by at
+The same bench with steps of 1 and 3 mA gives 64.6 / 45.9 / 94.1 mV and 98.9 / 81.3 / 112.1 mV of
+undershoot and 65.1 / 54.6 / 62.5 mV and 89.0 / 77.7 / 97.5 mV of overshoot at tt / ss_cold /
+ff_hot. After every step VOUT settles with under 0.002 mV of ripple, but it crosses the 6 mV band
+6 to 21 times on the way, because both reducers fire in bursts; those extrema rows stay open
+(doc/attempts). On a line step of VIN from 1.6 to 2.0 V in 1 us and back the reducers add 1.67 /
+3.66 / 0.24 mV to VOUT's deviation at tt / ss_cold / ff_hot, since the undershoot side holds its input from VIN; that row is open too. VOUT moves by at
 most 0.24 mV when BOOST_EN falls.
 
 Loop gain and supply rejection
@@ -192,11 +191,11 @@ Loop gain and supply rejection
 
 The loop is broken at the divider tap and measured by double injection, a voltage and then a
 current injected at the break, so that neither the divider's 3 kOhm nor the gates at FB load the
-result. At no load the crossover lies at 1.64 / 2.06 / 1.42 MHz at tt / ss_cold / ff_hot, with 52.6 / 52.4 / 53.2 degrees of
-phase margin and 15.2 / 11.4 / 17.3 dB of gain margin. At 10 mA the output pole moves up: the phase margin is
-107.9 / 95.2 / 101.7 degrees and the gain margin 10.7 / 9.2 / 13.1 dB, the smallest at ss_cold. Outside the locked corners the no-load margin falls to 47.7 degrees at ss,
+result. At no load the crossover lies at 1.60 / 2.02 / 1.38 MHz at tt / ss_cold / ff_hot, with 54.0 / 53.5 / 54.7 degrees of
+phase margin and 15.3 / 11.4 / 17.5 dB of gain margin. At 10 mA the output pole moves up: the phase margin is
+108.7 / 95.5 / 102.6 degrees and the gain margin 10.9 / 9.4 / 13.3 dB, the smallest at ss_cold. Outside the locked corners the no-load margin falls to 47.7 degrees at ss,
 -40 C, 1.6 V with low passives (doc/design_review.rst, Crossings), which signoff/pending lists.
-PSRR at 100 kHz is 25.65 dB at worst (ff_hot, 1.6 V). Outside the locked corners PSRR falls to 23.9 dB
+PSRR at 100 kHz is 25.19 dB at worst (ff_hot, 1.6 V). Outside the locked corners PSRR falls to 23.9 dB
 at ff, 85 C, 2.0 V with high passives, which is listed too.
 
 .. image:: loop_gain.png
@@ -206,7 +205,7 @@ at ff, 85 C, 2.0 V with high passives, which is listed too.
 Noise
 -----
 
-Output noise density at 10 mA from .noise, with the reference's noise excluded (extracted core):
+Output noise density at 10 mA from .noise, with the reference's noise excluded (extracted blocks):
 9.39 / 8.09 / 10.76 uVrms from 100 Hz to 100 kHz at tt / ss_cold / ff_hot. Flicker noise of the input pair
 dominates below a few kilohertz.
 
@@ -216,7 +215,7 @@ Loop model and the readout frame
 --------------------------------
 
 The Verilog-A model (model/huldo_loop.va) is fitted at each corner by the model bench from block
-benches on the extracted core: the pass device's current law and capacitances, the capacitance
+benches on the extracted blocks: the pass device's current law and capacitances, the capacitance
 that the tgate, pullup and comparator add at the pass gate, the lag from VOUT into FB, the
 amplifier's pair with its tail, lag and mirror (the DIODE node's capacitance and diode law) and
 the trim current, both reducers' slope currents with their dead zone, clamp, lag and division by
@@ -224,7 +223,7 @@ the pass current, and the amplifier's input noise from a bench of the core alone
 runs its own load step, .noise and loop gain, and the model bench prints each beside the
 transistors' at the same corner:
 
-.. list-table:: Model against the extracted core, CI run of 101f671
+.. list-table:: Model against the extracted blocks, CI run of 7829f4a
    :header-rows: 1
 
    * - Figure
@@ -232,33 +231,33 @@ transistors' at the same corner:
      - ss_cold
      - ff_hot
    * - Undershoot, 0 to 10 mA in 0.3 us, model / transistors (mV)
-     - 147.5 / 162.4
-     - 122.4 / 125.1
-     - 172.6 / 184.7
+     - 147.6 / 160.9
+     - 123.6 / 122.1
+     - 173.1 / 184.3
    * - Overshoot, model / transistors (mV)
-     - 130.4 / 125.3
-     - 119.1 / 115.7
-     - 145.1 / 141.8
+     - 131.5 / 126.7
+     - 120.1 / 117.5
+     - 145.0 / 143.8
    * - Output noise at 10 mA, model / transistors (uVrms)
      - 9.34 / 9.39
      - 8.18 / 8.09
      - 10.68 / 10.76
    * - Phase margin at no load, model / transistors (deg)
-     - 54.4 / 52.6
-     - 54.0 / 52.4
-     - 53.0 / 53.2
+     - 56.1 / 54.0
+     - 55.0 / 53.5
+     - 55.0 / 54.7
    * - Gain margin at no load, model / transistors (dB)
-     - 14.3 / 15.2
-     - 10.5 / 11.4
-     - 16.4 / 17.3
+     - 14.2 / 15.3
+     - 10.4 / 11.4
+     - 16.4 / 17.5
    * - Phase margin at 10 mA, model / transistors (deg)
-     - 106.2 / 107.9
-     - 98.5 / 95.2
-     - 99.5 / 101.7
+     - 107.2 / 108.7
+     - 98.2 / 95.5
+     - 100.7 / 102.6
    * - Gain margin at 10 mA, model / transistors (dB)
-     - 16.5 / 10.7
-     - 13.9 / 9.2
-     - 19.4 / 13.1
+     - 16.5 / 10.9
+     - 13.9 / 9.4
+     - 19.5 / 13.3
    * - Amplifier sink 10 ns into a 0.15 V step of FB, model / transistors (uA)
      - 4.9 / 8.8
      - 5.3 / 10.1
@@ -269,11 +268,11 @@ transistors' at the same corner:
      - 12.2 / 12.4
 
 The agreement row allows the model's undershoot to differ from the transistors' by 20 %; it reads
-low by 9.1 / 2.2 / 6.6 %. Most of the remaining gap lies in the first 10 ns of a large step, where the
+8.3 % low, 1.2 % high and 6.1 % low. Most of the remaining gap lies in the first 10 ns of a large step, where the
 core's amplifier sinks about twice what the model does (doc/design_notes.rst, Model amplifier's
 mirror and feedback lag). The model's noise is within 1.1 % of the transistors'. Its
-phase margin sits within 3.3 degrees of the transistors' at both loads, and its gain margin
-at 10 mA reads 4.7 to 6.3 dB high, so the model is not the place to judge the 10 mA gain margin.
+phase margin sits within 2.7 degrees of the transistors' at both loads, and its gain margin
+at 10 mA reads 4.5 to 6.2 dB high, so the model is not the place to judge the 10 mA gain margin.
 
 .. image:: model_step.png
 
@@ -282,9 +281,9 @@ each 1 to 2 us long and each drawing its own current between 2 and 10 mA, from a
 with 2026, with 0.3 us edges. The columns start from no load 5 us before the first line and return
 to it for 10 us of blanking after the last, so the frame has 65 edges in 106 us. Droop, overshoot
 and settling are read against the level that the model's own DC sweep gives at the current then
-flowing. On the model the frame's worst droop is 140.7 / 112.7 / 165.2 mV at tt / ss_cold / ff_hot, on the
-first edge from no load; between lines the worst droop is 22.2 / 17.1 / 27.5 mV. The worst overshoot is
-123.0 / 111.4 / 134.2 mV, on the return to no load. VOUT settles into 6 mV within 0.89 us of every
+flowing. On the model the frame's worst droop is 140.8 / 114.0 / 165.7 mV at tt / ss_cold / ff_hot, on the
+first edge from no load; between lines the worst droop is 21.8 / 17.0 / 27.8 mV. The worst overshoot is
+124.1 / 112.4 / 135.2 mV, on the return to no load. VOUT settles into 6 mV within 0.91 us of every
 edge, before the next one comes, and the blanking shows 0 mV of ripple. The droop
 misses the specification's 60 mV for the same reason as the load step.
 
@@ -300,25 +299,103 @@ output. Routed by the stock OpenROAD flow for sky130hd it has 112 cells in 1,181
 routing or antenna violation, and 0.22 ns of worst hold slack (fast corner) and 238.7 ns of
 worst setup slack (slow corner) with a 5 % derate.
 
-Drawn core
-----------
+Drawn blocks
+------------
+
+Every analog block but the small switches (fbswitch, tgate, pullup) and the bias cell is drawn by
+its own hand-written Magic script under layout/, sharing the primitives of layout/primitives.tcl,
+and is judged on its own by a configuration of kind analog in signoff/ with one row of its own.
+Each picture is drawn by tools/plot_layout.py (``make layout-plot``) from the GDS that the named
+script writes with ``make layout``; the figures come from the CI run of 7829f4a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Drawn by
+     - Area
+     - Wiring capacitance
+     - Own row
+     - tt / ss_cold / ff_hot
+   * - core (amplifier, trim DAC, both reducers)
+     - layout/huldo_core.tcl
+     - 40,795 um2
+     - 2,467 fF
+     - DC gain FB to OUT at 1 mA, at least 46 dB
+     - 51.8 / 46.9 / 52.6 dB
+   * - pass stage
+     - layout/pass.tcl
+     - 7,089 um2
+     - 1,411 fF
+     - drain current at 0.4 V of drop, gate at 0.35 V, at least 10 mA
+     - 146.7 / 45.1 / 220.4 mA
+   * - divider
+     - layout/divider.tcl
+     - 3,260 um2
+     - 48.8 fF
+     - ratio FB_TAP/VOUT against 0.75, within 0.15 %
+     - 0.000 / 0.000 / 0.000 (under 1e-11) %; -0.090 to +0.068 % over 20 mismatch samples at tt
+   * - comparator
+     - layout/comparator.tcl
+     - 159.8 um2
+     - 27.0 fF
+     - decision on 1 mV at the calibration level, at most 250 ns
+     - 0.84 / 189.2 / 0.55 ns
+
+Each block is DRC clean in Magic's full rules and in the kit's KLayout deck and matches its
+schematic in LVS. The core also has the row gate_low: OUT reaches 0.287 / 0.231 / 0.336 V with FB swept
+from 0.3 V below REF, under the 0.35 V at which the pass stage's row holds its gate.
 
 .. image:: layout.png
 
-The rows from the bottom are the input pair (ABBA four times with dummies), its self-cascode tops,
-the tail, the mirror, the trim DAC's 4 x 8 unit array and its switches, and the two reducers with
-their MIM capacitors. The picture is drawn by tools/plot_layout.py from ``make layout``.
+The core (layout/huldo_core.tcl). The rows from the bottom are the input pair (ABBA four times
+with dummies), its self-cascode tops, the tail, the mirror, the trim DAC's 4 x 8 unit array and
+its switches, and the two reducers with their MIM capacitors.
+
+.. image:: layout_pass.png
+
+The pass stage (layout/pass.tcl). The 120 fingers of 20/0.15 stand in one row on one diffusion,
+the gate strapped by a poly bar above and below the row, inside an n-tap ring to VIN and a p-tap
+ring to VSS. VIN (below) and VOUT (above) are 10 um buses of metal2 and metal3, good for about
+95 mA. The 60 x 60 um Miller capacitor stands above the VOUT bus, its bottom plate the bus's
+metal3, and the nulling resistor on the substrate to its left.
+
+.. image:: layout_divider.png
+
+The divider (layout/divider.tcl). Ten res_high_po_5p73 halves of 33.36 um in one p-tap guard ring,
+in the order D B B T B B T B B D: the top unit's two halves (T) and the six halves of the three
+lower units (B) share their centroid, and a dummy (D) stands at each end. Every head has the same
+stub up to a metal3 pad; the series links run on metal3 above and below the row.
+
+.. image:: layout_comparator.png
+
+The comparator (layout/comparator.tcl). From the bottom: the clocked tail, the input pair as a
+cross-quad of two rows of 2/0.4 halves, the latch NMOS, and the n-well with the latch and reset
+PMOS and the equaliser, every shape of the latch mirrored about the pair's axis; the inverters
+and the set-reset NORs stand beside the latch, one of each on either side.
+
+Extracted blocks against schematics
+-----------------------------------
+
+Every row of signoff/huldo.toml, worst per corner, with the pass stage, divider and comparator as
+schematics carrying estimated wire loads (CI run of a86d0b7, the core already extracted) and with
+them drawn and extracted (CI run of 7829f4a). No row moved by more than its margin. The larger moves
+are explained in doc/design_notes.rst, Extracted blocks against the schematics.
+
+.. include:: extraction_table.rst
 
 Runs and tools
 --------------
 
-Every figure in this datasheet, its curves and its results table comes from the CI run of commit 101f671 on 2026-12-25
+Every figure in this datasheet, its curves and its results table comes from the CI run of commit 7829f4a on 2026-12-25
 (``bash .ci/run`` in a fresh clone with an empty HOME, which runs ``signoff run`` on
-signoff/huldo.toml and signoff/huldo_core.toml), unless a figure names another run. "Extracted
-core" means the amplifier, trim DAC and both reducers as drawn, with their wiring capacitance, and
-the other blocks as schematics. signoff's own table of rows calls every regulator figure "on the
-schematic", although each bench simulated the core extracted by Magic; signoff/pending lists that
-as a tool item.
+signoff/huldo.toml and on the configurations of the drawn blocks: huldo_core.toml, pass.toml,
+divider.toml and comparator.toml), unless a figure names another run. "Extracted blocks" means the
+core (amplifier, trim DAC and both reducers), the pass stage, the divider and the comparator as
+drawn, each extracted by Magic with its wiring capacitance, and the small switches and the bias
+cell as schematics. signoff's own table of rows calls every regulator figure "on the schematic",
+although each bench simulated the blocks extracted by Magic; signoff/pending lists that as a tool
+item.
 
 The curves are drawn by tools/plot_datasheet.py and the results table is typed out by
 tools/datasheet_table.py, both run by ``make datasheet-plots RUN="..."`` from the run folders that

@@ -526,6 +526,73 @@ met is still met, but three moved the wrong way:
 - Phase margin at ff_hot without load fell from 59.0 to 56.7 degrees. OUT carries 181 fF of
   wiring (tracks to the DAC switches and both reducers), the likely cause; not isolated by a run.
 
+Extracted blocks against the schematics
+---------------------------------------
+
+With the pass stage, divider and comparator drawn and extracted (the CI run of 7829f4a) beside
+the same regulator with them as schematics carrying estimated wire loads (the CI run of a86d0b7),
+every row that was met is still met and no row moved by more than its margin (doc/datasheet.rst,
+Extracted blocks against schematics, typed out by tools/extraction_table.py). The moves worth a
+word:
+
+- PSRR fell by 0.41 / 0.38 / 0.46 dB at tt / ss_cold / ff_hot, to 25.19 dB at ff_hot, 1.6 V,
+  against a margin of 0.65 dB. Isolating runs: the psrr bench at tt, 1.8 V on the netlist of a
+  ``signoff run signoff/huldo.toml`` of bbdeac6 with the pass stage and divider listed as drawn,
+  with one capacitor of the extracted pass cell removed at a time. Without the 308 fF from VOUT to
+  ZN PSRR reads 25.94 dB (26.02 dB on the schematic, 25.61 dB with every capacitor); without the
+  691 fF from VIN to VOUT it reads 25.61 dB, and without the 92 fF from GATE to VIN 25.63 dB. The
+  308 fF lie between the Miller capacitor's metal4 top-plate strap and its metal3 bottom plate
+  over the capacitor's 3,600 um2 (about 0.09 fF/um2, as the extraction gives over the core's
+  MIMs), which Magic reports beside the capacitor device. They add 4 % to the Miller capacitance,
+  so the loop gain at 100 kHz falls by about as much (0.36 dB), and the phase margin rises by 1.1
+  to 1.5 degrees. Not mended: the row keeps 0.19 dB. A smaller drawn capacitor would give back
+  what the phase margin gained, and the phase margin is the closer row at the crossings outside
+  the locked corners (signoff/pending, pm_crossings). The last 0.08 dB at tt was not isolated by
+  a run.
+- The comparator's decision in the regulator's bench fell from 186.5 to 174.8 ns at ss_cold: its
+  input pair is now 4/0.4 a side (Drawing the pass stage, divider and comparator, below).
+- The trimmed error over 20 mismatch samples fell from 3.23 to 2.94 mV. The divider's eight
+  halves are new device instances, so the samples draw other mismatch for it; this is no gain of
+  the drawing.
+- The VIN-ramp start-up reaches READY at 22.0 / 23.0 / 22.0 us against 21.5 / 23.0 / 22.5 us: the
+  logic left reset one clock edge later at tt and one earlier at ff_hot (search from 7.5 us
+  against 7.0 and 8.0 us). Its cause was not isolated by a run.
+- Of the rows already missed and pending, undershoot fell by 0.4 to 3.0 mV, overshoot rose by 1.3
+  to 2.0 mV and the line step's added deviation rose by 0.25 to 0.40 mV (3.66 mV at ss_cold);
+  these moves were not isolated by a run.
+
+Drawing the pass stage, divider and comparator
+----------------------------------------------
+
+Failures met while drawing the three blocks with layout/pass.tcl, layout/divider.tcl and
+layout/comparator.tcl, each found by a run and mended in the cell or its script:
+
+- Divider: splitting each 68 um unit into two series halves for the common centroid
+  (D B B T B B T B B D) added two resistor heads a unit, and halves of 34 um gave 15.99 kOhm
+  against the 15.70 kOhm of the four whole units (1.85 % more). The halves are now 33.36 um,
+  which gives 15.699 kOhm at tt and 76.4 uA, as before (``signoff sim`` of the leakage bench at
+  tt). The ratio does not depend on it.
+- Divider: the layout script placed its heads and pads for halves of 34 um; they now follow the
+  length.
+- Comparator: the input pair split into halves of 1 um for its cross-quad took 274 ns for 1 mV at
+  ss_cold on the schematic (253 ns as one device of two fingers), against 250 ns: at ss, -40 C a
+  1 um finger of nfet_01v8_lvt carries about a third less current than a 2 um one at the same gate
+  voltage (narrow-width effect). Each half is now the old 2/0.4 device, so a side is 4/0.4, with
+  twice the input capacitance (about 16 fF on OUT and on DIODE) and 65 mV of kickback at ff_hot
+  against 30 mV before.
+- Comparator: INP on metal3 coupled 0.23 fF from CLK against 0.04 fF on INN, which gave -3.4 mV
+  of offset at tt on the extracted block. The gates now cross below the pair and both rise on
+  metal1 at the sides.
+- Comparator: DP crossed the TAIL strap on metal1 where DN did not (0.04 fF more on DP). Each now
+  crosses TAIL once, at different heights. At tt and ff_hot the decision falls within the CLK
+  edge, so 0.02 fF of imbalance on DP/DN or XP/XN gives tenths of a millivolt: the equaliser was
+  raised away from the XP/XN crossing and both drain lines carry matching stubs, until the
+  extracted offset read 0.0 / +0.16 / +0.16 mV at tt / ss_cold / ff_hot (an input ramp of 0.08 mV
+  steps over 25 strobes; random mismatch not simulated).
+- Comparator: the first drawing took 209 ns at ss_cold in its own bench (comparator_decision), mostly from about 2 fF of wiring on XP and
+  XN (that wiring removed alone gave 133 ns). The latch was redrawn more compactly, with the
+  inverters sharing diffusion with the reset devices: 189 ns, against 250 ns.
+
 Amplifier gain under its 46 dB budget
 -------------------------------------
 

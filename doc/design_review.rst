@@ -57,7 +57,9 @@ of those rows names its own run.
    * - 5
      - Divider ratio mismatch over budget with narrow units.
      - serious
-     - Four res_high_po_5p73 units of 5.73 x 68 um (390 um2) with dummies.
+     - Four res_high_po_5p73 units of 5.73 x 68 um (390 um2) with dummies; since drawn as two
+       33.36 um halves each in a common centroid, judged by the divider's own ratio row
+       (signoff/divider.toml, -0.090 to +0.068 % worst of 20 samples in the CI run of 7829f4a).
      - ``output_error_mismatch`` in ``signoff run``: 4.7 mV worst of 20 samples at tt. At
        ff_hot, outside any row, 20 samples give up to 7.1 mV (listed).
    * - 6

@@ -8,7 +8,7 @@
 * bias and core
 Xbias VIN VSS IBIAS NB PB bias
 Xcore VIN VSS VREF FB OUT DIODE SENSE NB PB BOOST_EN T0 T1 T2 T3 T4 huldo_core
-* estimated wires between the drawn core and the blocks outside it; the core's own wiring comes from its extraction
+* estimated wires between the drawn blocks; each drawn block's own wiring comes from its extraction
 Cw_out OUT VSS 10f $ OUT from the core to the tgate and the comparator
 Cw_diode DIODE VSS 10f $ DIODE from the core to the comparator
 
