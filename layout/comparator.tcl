@@ -12,11 +12,7 @@
 
 source [file join [file dirname [file normalize [info script]]] primitives.tcl]
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file mkdir $out
-cd $out
-drc off
-cellname rename (UNNAMED) comparator
+begin_cell comparator
 
 # ---------------------------------------------------------------- mirrored drawing
 
@@ -37,16 +33,9 @@ proc mirrored {body} {
 proc W {layer h x1 y1 x2 y2} {
     P $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
 }
-proc v1 {x y} {
-    P m1 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
-    P m2 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
-    P via1 [- $x 0.13] [- $y 0.13] [+ $x 0.13] [+ $y 0.13]
-}
-proc v2 {x y} {
-    P m2 [- $x 0.185] [- $y 0.185] [+ $x 0.185] [+ $y 0.185]
-    P m3 [- $x 0.17] [- $y 0.17] [+ $x 0.17] [+ $y 0.17]
-    P via2 [- $x 0.14] [- $y 0.14] [+ $x 0.14] [+ $y 0.14]
-}
+# the shared vias, painted by P so that they mirror too
+proc v1 {x y} { via1 $x $y P }
+proc v2 {x y} { via2 $x $y P }
 
 # ---------------------------------------------------------------- devices
 
@@ -351,6 +340,4 @@ pin Q m2 0 $yq1
 select top cell
 port makeall
 
-save comparator
-gds write comparator.gds
-quit -noprompt
+end_cell comparator

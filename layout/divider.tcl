@@ -14,11 +14,7 @@
 
 source [file join [file dirname [file normalize [info script]]] primitives.tcl]
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file mkdir $out
-cd $out
-drc off
-cellname rename (UNNAMED) divider
+begin_cell divider
 
 # ---------------------------------------------------------------- the row of halves
 
@@ -206,6 +202,4 @@ select top cell
 port makeall
 
 # write the cell and its GDS; design rules and the match to the schematic are signoff's to judge
-save divider
-gds write divider.gds
-quit -noprompt
+end_cell divider

@@ -18,14 +18,10 @@
 
 source [file join [file dirname [file normalize [info script]]] primitives.tcl]
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 # LAYOUT_PARTS and LAYOUT_CELL draw some of the parts alone, under another name, while drawing
 set parts [expr {[info exists env(LAYOUT_PARTS)] ? $env(LAYOUT_PARTS) : "ea trim_dac spike_under spike_over"}]
 set top [expr {[info exists env(LAYOUT_CELL)] ? $env(LAYOUT_CELL) : "huldo_core"}]
-file mkdir $out
-cd $out
-drc off
-cellname rename (UNNAMED) $top
+begin_cell $top
 
 # ---------------------------------------------------------------- rules used by the floor plan
 
@@ -467,6 +463,4 @@ select top cell
 port makeall
 
 # write the cell and its GDS; design rules and the match to the schematic are signoff's to judge
-save $top
-gds write $top.gds
-quit -noprompt
+end_cell $top

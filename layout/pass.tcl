@@ -23,11 +23,7 @@
 
 source [file join [file dirname [file normalize [info script]]] primitives.tcl]
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file mkdir $out
-cd $out
-drc off
-cellname rename (UNNAMED) pass
+begin_cell pass
 
 # ---------------------------------------------------------------- sizes
 
@@ -203,6 +199,4 @@ select top cell
 port makeall
 
 # write the cell and its GDS; design rules and the match to the schematic are signoff's to judge
-save pass
-gds write pass.gds
-quit -noprompt
+end_cell pass

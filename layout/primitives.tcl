@@ -2,6 +2,24 @@
 # comparator): rectangles on the 5 nm grid, stacked vias, a tap strip and a MIM capacitor. Each script
 # sources this file and draws only its own cell. All sizes in um.
 
+# ---------------------------------------------------------------- the cell
+
+# start drawing cell name in the output folder (LAYOUT_OUT, else build/layout), with DRC off while drawing
+proc begin_cell {name} {
+    global env
+    set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+    file mkdir $out
+    cd $out
+    drc off
+    cellname rename (UNNAMED) $name
+}
+# write cell name as name.mag and name.gds in the output folder, and leave Magic
+proc end_cell {name} {
+    save $name
+    gds write $name.gds
+    quit -noprompt
+}
+
 # ---------------------------------------------------------------- rectangles and vias
 
 # snap to the 5 nm grid
@@ -10,17 +28,18 @@ proc R {layer x1 y1 x2 y2} {
     box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     paint $layer
 }
-# via1 (Magic draws a via as its cut and least enclosure: 0.15 cut, 0.26 drawn) with metal1 and metal2 around it
-proc via1 {x y} {
-    R m1 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
-    R m2 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
-    R via1 [- $x 0.13] [- $y 0.13] [+ $x 0.13] [+ $y 0.13]
+# via1 (Magic draws a via as its cut and least enclosure: 0.15 cut, 0.26 drawn) with metal1 and metal2 around it;
+# paint names the rectangle procedure (a script may pass one of its own, such as a mirroring one)
+proc via1 {x y {paint R}} {
+    $paint m1 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
+    $paint m2 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
+    $paint via1 [- $x 0.13] [- $y 0.13] [+ $x 0.13] [+ $y 0.13]
 }
 # via2 (0.2 cut, 0.28 drawn) with metal2 and metal3 around it
-proc via2 {x y} {
-    R m2 [- $x 0.185] [- $y 0.185] [+ $x 0.185] [+ $y 0.185]
-    R m3 [- $x 0.17] [- $y 0.17] [+ $x 0.17] [+ $y 0.17]
-    R via2 [- $x 0.14] [- $y 0.14] [+ $x 0.14] [+ $y 0.14]
+proc via2 {x y {paint R}} {
+    $paint m2 [- $x 0.185] [- $y 0.185] [+ $x 0.185] [+ $y 0.185]
+    $paint m3 [- $x 0.17] [- $y 0.17] [+ $x 0.17] [+ $y 0.17]
+    $paint via2 [- $x 0.14] [- $y 0.14] [+ $x 0.14] [+ $y 0.14]
 }
 # via3 (0.2 cut, 0.32 drawn) with metal3 and metal4 around it, 0.5 square for metal3's least area
 proc via3 {x y} {

@@ -282,12 +282,16 @@ SCRIPTS.update({
 })
 # Flow reports (flow/reports.py) on typed-out OpenSTA, router and antenna reports
 
-def flow_reports():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("flow_reports", ROOT / "flow/reports.py")
+def project_module(path):
+    """A Python script of the project (a path from its root), loaded as a module so a test can call its functions."""
+    spec = importlib.util.spec_from_file_location(Path(path).stem, ROOT / path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def flow_reports():
+    return project_module("flow/reports.py")
 
 
 def flow_run(drc="flow_drc_three.rpt", route="flow_route_three.log", routed="flow_routed_known.log",
@@ -373,10 +377,7 @@ SCRIPTS.update({"flow_known": flow_known, "flow_worst_orders": flow_worst_orders
 # Datasheet table (tools/datasheet_table.py): worst per corner, and inputs that must be refused
 
 def datasheet_table():
-    spec = importlib.util.spec_from_file_location("datasheet_table", ROOT / "tools/datasheet_table.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return project_module("tools/datasheet_table.py")
 
 
 def datasheet_worst():
@@ -414,10 +415,7 @@ SCRIPTS.update({"datasheet_worst": datasheet_worst, "datasheet_refused": datashe
 # Extraction table (tools/extraction_table.py): worst per corner in both runs, the change, the margin mark
 
 def extraction_table():
-    spec = importlib.util.spec_from_file_location("extraction_table", ROOT / "tools/extraction_table.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return project_module("tools/extraction_table.py")
 
 
 def extraction_known():
