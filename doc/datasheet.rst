@@ -380,7 +380,11 @@ Extracted blocks against schematics
 Every row of signoff/huldo.toml, worst per corner, with the pass stage, divider and comparator as
 schematics carrying estimated wire loads (CI run of a86d0b7, the core already extracted) and with
 them drawn and extracted (CI run of 7829f4a). No row moved by more than its margin. The larger moves
-are explained in doc/design_notes.rst, Extracted blocks against the schematics.
+are explained in doc/design_notes.rst, Extracted blocks against the schematics. The table is typed
+out by tools/extraction_table.py: run ``bash .ci/run`` in a fresh clone of each commit, then
+``make extraction-table BEFORE=CLONE_A/build/signoff/huldo/spec/values.csv BEFORE_RUN="CI run of
+a86d0b7" RUN="CI run of 7829f4a" SPEC=CLONE_B/build/signoff/huldo/spec``, with CLONE_A and CLONE_B
+the clones of a86d0b7 and 7829f4a.
 
 .. include:: extraction_table.rst
 

@@ -538,7 +538,9 @@ word:
 - PSRR fell by 0.41 / 0.38 / 0.46 dB at tt / ss_cold / ff_hot, to 25.19 dB at ff_hot, 1.6 V,
   against a margin of 0.65 dB. Isolating runs: the psrr bench at tt, 1.8 V on the netlist of a
   ``signoff run signoff/huldo.toml`` of bbdeac6 with the pass stage and divider listed as drawn,
-  with one capacitor of the extracted pass cell removed at a time. Without the 308 fF from VOUT to
+  with one capacitor of the extracted pass cell removed at a time: the run folder
+  build/signoff/huldo/spec/psrr/tt_vdd_1.8 copied, the capacitor's line in the pass subcircuit of
+  its cells.spice commented out, and ``ngspice -b run.sp`` run there by hand (no make target). Without the 308 fF from VOUT to
   ZN PSRR reads 25.94 dB (26.02 dB on the schematic, 25.61 dB with every capacitor); without the
   691 fF from VIN to VOUT it reads 25.61 dB, and without the 92 fF from GATE to VIN 25.63 dB. The
   308 fF lie between the Miller capacitor's metal4 top-plate strap and its metal3 bottom plate
@@ -565,7 +567,10 @@ Drawing the pass stage, divider and comparator
 ----------------------------------------------
 
 Failures met while drawing the three blocks with layout/pass.tcl, layout/divider.tcl and
-layout/comparator.tcl, each found by a run and mended in the cell or its script:
+layout/comparator.tcl, each found by a run and mended in the cell or its script. The figures in
+this list come from ``signoff sim`` and ``signoff run`` runs of the block's own configuration
+made while drawing, on the cell and script as they then stood, outside CI; none of those drafts
+was kept. The figures of the blocks as drawn are those of the CI run of 7829f4a (README, Results).
 
 - Divider: splitting each 68 um unit into two series halves for the common centroid
   (D B B T B B T B B D) added two resistor heads a unit, and halves of 34 um gave 15.99 kOhm
