@@ -102,7 +102,7 @@ CROSSINGS := ss_cold,ss_cold_passives_low,ss_hot_1v6,ff_hot_1v6,ff_hot_passives_
 BLOCK_BENCHES := comparator fbswitch leakage reducer cosim
 REGULATOR_BENCHES := untrimmed load_step loop psrr noise startup
 
-.PHONY: review-runs review-crossings review-bound review-margins review-mismatch trim-record
+.PHONY: review-runs review-crossings review-bound review-margins review-mismatch review-loads review-loop-mismatch trim-record
 review-runs: all
 	signoff sim signoff/huldo.toml reducer comparator fbswitch --corner $(CORNERS) -j 3
 	signoff sim signoff/huldo.toml startup_gap startup_late --corner tt -j 2
@@ -127,6 +127,15 @@ review-margins: all
 
 review-mismatch: all
 	signoff sim signoff/huldo.toml untrimmed startup --corner tt --samples 200 -j 6
+
+# The loop under a current sink at every load from 0 to 10 mA, at each process corner with both ends of
+# temperature and supply (review/loads.toml)
+review-loads: all
+	signoff sim review/loads.toml loop_sink --samples 0 -j 6
+
+# 120 mismatch samples of the loop at 1.5 mA, ss, -40 C, 2.0 V, where it keeps least margin (CI runs 20)
+review-loop-mismatch: all
+	signoff sim signoff/huldo.toml loop_sink --corner ss_cold --samples 120 -j 6
 
 # Trim over 10,000 dies on the logic bench's behavioural amplifier and comparator: at the offset sigma of
 # the 200-sample transistor run (0.66 mV at the input) and at four times it, to reach the range's ends

@@ -30,9 +30,9 @@ Xcore VIN 0 REF FB OUT DIODE VOUT NB PB BOOST_EN T0 T1 T2 T3 T4 huldo_core
 * The pass device as in the pass cell, gate on OUT and drain held at 1.2 V. Its drain current marks
 * where OUT sits at the gate voltage of a 1 mA load at each corner, and the measure reads the slope there.
 Vrail RAIL 0 1.2
-XMp1 RAIL OUT VIN VIN sky130_fd_pr__pfet_01v8 W=800 L=0.15 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18
-XMp2 RAIL OUT VIN VIN sky130_fd_pr__pfet_01v8 W=800 L=0.15 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18
-XMp3 RAIL OUT VIN VIN sky130_fd_pr__pfet_01v8 W=800 L=0.15 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18
+XMp1 RAIL OUT VIN VIN sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
+XMp2 RAIL OUT VIN VIN sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
+XMp3 RAIL OUT VIN VIN sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
 
 .control
 set num_threads=1

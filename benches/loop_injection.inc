@@ -1,5 +1,5 @@
 * Loop gain by double injection at a break: Vtap from the driving side into BREAK, Vvoltage from the
-* driven side FB_RUN into BREAK, and Icurrent into BREAK. The voltage ratio and the current ratio are
+* driven side (the node that the deck names in the variable driven) into BREAK, and Icurrent into BREAK. The voltage ratio and the current ratio are
 * each loaded by the impedances on either side, and their combination is not (Middlebrook).
 .control
 op
@@ -8,7 +8,7 @@ set vout_dc = "$&vout_op"
 
 * voltage injection, then current injection
 ac dec 40 1 100meg
-let voltage_ratio = -v(BREAK) / v(FB_RUN)
+let voltage_ratio = -v(BREAK) / v($driven)
 alter vvoltage ac = 0
 alter icurrent ac = 1
 ac dec 40 1 100meg

@@ -5,6 +5,7 @@
 .include operating.inc
 Rloop FB_TAP FB_RUN 0.001
 Rsense VOUT SENSE 0.001
+Rtop VOUT DIV_TOP 0.001
 Iload VOUT 0 PWL(0 0 {trise} 0 {trise+0.3u} 10m {tfall} 10m {tfall+0.3u} 0)
 
 .control

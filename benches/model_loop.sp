@@ -5,9 +5,11 @@ Vtap FB_TAP BREAK 0
 Vvoltage FB_RUN BREAK 0 AC 1
 Icurrent 0 BREAK 0 AC 0
 Rsense VOUT SENSE 0.001
+Rtop VOUT DIV_TOP 0.001
 
 .control
 set num_threads=1
+set driven = FB_RUN
 .endc
 .include loop_injection.inc
 .include measure_loop.inc

@@ -28,7 +28,7 @@ Vtrim2 T2_D 0 {vdd*bit2}
 Vtrim3 T3_D 0 {vdd*bit3}
 Vtrim4 T4_D 0 {vdd*bit4}
 
-Xdut VIN 0 VOUT VREF IBIAS CLK EN READY FB_TAP FB_RUN SENSE
+Xdut VIN 0 VOUT VREF IBIAS CLK EN READY FB_TAP FB_RUN SENSE DIV_TOP
 + CLK_D EN_D CMP_D HOLD_D SHORT_D CMPEN_D BOOST_D READY_D T0_D T1_D T2_D T3_D T4_D huldo_analog
 
 * next stages of the logic's inputs and of READY, and the 100 pF rail

@@ -3,6 +3,7 @@ HULDO supply rejection at 100 kHz and 10 mA
 .include operating.inc
 Rloop FB_TAP FB_RUN 0.001
 Rsense VOUT SENSE 0.001
+Rtop VOUT DIV_TOP 0.001
 
 .control
 set num_threads=1

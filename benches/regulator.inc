@@ -16,7 +16,7 @@ Rclock clock_source CLK 50
 Renable SUPPLY EN 50
 
 * logic outputs after READY with trim code 16: hold, short and strobe low
-Xdut SUPPLY 0 VOUT VREF IBIAS CLK EN READY FB_TAP FB_RUN SENSE
+Xdut SUPPLY 0 VOUT VREF IBIAS CLK EN READY FB_TAP FB_RUN SENSE VOUT
 + CLK_D EN_D CMP_D 0 0 0 BOOST_D SUPPLY 0 0 0 0 SUPPLY huldo_analog
 Rloop FB_TAP FB_RUN 0.001
 Rsense VOUT SENSE 0.001

@@ -3,6 +3,7 @@ HULDO output error before trim, code 16
 .include operating.inc
 Rloop FB_TAP FB_RUN 0.001
 Rsense VOUT SENSE 0.001
+Rtop VOUT DIV_TOP 0.001
 
 .control
 set num_threads=1

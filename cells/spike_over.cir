@@ -40,7 +40,7 @@ XM18 BOOST_N BOOST_EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 $ inverter
 XM19 ENABLED BOOST_N VIN VIN sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 $ enable switch in M10's source, 40 mV at 100 uA
 
 * load division
-XM20 KNEE KNEE VIN VIN sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=9 $ pass device at 1/67 and 0.7 uA, so KNEE sits about 0.1 V above the pass gate at the knee; M23's small size makes up the difference
+XM20 KNEE KNEE VIN VIN sky130_fd_pr__pfet_01v8 W=18 L=0.15 nf=3 $ pass device at 1/67 and 0.7 uA, so KNEE sits about 0.1 V above the pass gate at the knee; M23's small size makes up the difference
 XM21 KNEE NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 $ half a unit, 0.7 uA
 XM22 OUT KNEE STEER VIN sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 $ steers the boost into OUT; lvt and wide, so STEER stays 0.15 V under VIN at 50 uA
 XM23 VSS OUT STEER VIN sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35 $ gate on the pass gate itself, so it takes the boost over as the pass current passes about 0.4 mA; a ninth of M22, so that its leak at 85 C is small

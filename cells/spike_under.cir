@@ -29,7 +29,7 @@ XM20 REPLICA REPLICA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 $ replica of
 XM19 VIN KEEP LIMIT VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.5 $ supplies the subtraction excess at about twice the density of M18, holding LIMIT where M8 carries about 30 nA, so the diode starts at once but sinks little from OUT at rest
 
 * load sense
-XM14 DUMP OUT VIN VIN sky130_fd_pr__pfet_01v8 W=2.4 L=0.15 $ replica of the pass device at 1/1000, gate on OUT: 10 uA at full load, 0.1 uA idle
+XM14 DUMP OUT VIN VIN sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 $ replica of the 1200 um pass device at 1/1000, gate on OUT: 10 uA at full load, 0.1 uA idle
 XM15 DUMP DUMP SHIFT VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.5 $ raises DUMP above SHIFT by the log of the replica current
 XM16 VIN REF SHIFT VSS sky130_fd_pr__nfet_01v8_lvt W=2.1 L=0.5 $ follower from REF, 2.5 times M15's width
 XM21 SHIFT NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=4 $ about 2 uA for the follower

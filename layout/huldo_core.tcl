@@ -380,7 +380,7 @@ proc spike_under_rows {} {
         {M13 pfet_01v8_lvt 32 0.5 8 u.LIMIT u.BIAS u.CASCODE}
         {M5 pfet_01v8_lvt 1 2 1 u.BIAS u.BIAS VIN}
         {M17 pfet_01v8_lvt 0.42 20 1 u.KEEP u.BIAS VIN}
-        {M14 pfet_01v8 2.4 0.15 1 u.DUMP OUT VIN}
+        {M14 pfet_01v8 1.2 0.15 1 u.DUMP OUT VIN}
     }
     place under_p p $p
     set c {
@@ -416,7 +416,7 @@ proc spike_over_rows {} {
         {M10 pfet_01v8 18 0.15 3 o.STEER o.COPY o.ENABLED}
         {M18 pfet_01v8 0.84 0.15 1 o.BOOST_N BOOST_EN VIN}
         {M19 pfet_01v8 8 0.15 2 o.ENABLED o.BOOST_N VIN}
-        {M20 pfet_01v8 36 0.15 9 o.KNEE o.KNEE VIN}
+        {M20 pfet_01v8 18 0.15 3 o.KNEE o.KNEE VIN}
         {M22 pfet_01v8_lvt 40 0.35 8 OUT o.KNEE o.STEER}
         {M23 pfet_01v8_lvt 4.5 0.35 1 VSS OUT o.STEER}
         {M24 pfet_01v8_lvt 4.5 0.35 1 o.STEER VIN VIN}

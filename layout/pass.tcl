@@ -1,22 +1,25 @@
-# Draws the pass stage (pass device, Miller capacitor and nulling resistor) in Magic for the kit's sky130A
-# technology, and writes build/layout/pass.gds. Hand-written for this one cell.
+# Draws the pass stage (pass device, Miller capacitor, its direct share and the nulling resistor) in Magic
+# for the kit's sky130A technology, and writes build/layout/pass.gds. Hand-written for this one cell.
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pass.tcl
 #
-# Floor plan. The 120 fingers of 20/0.15 stand in one row on one diffusion, sources and drains alternating
+# Floor plan. The 60 fingers of 20/0.15 stand in one row on one diffusion, sources and drains alternating
 # on vertical metal1 stripes. Each stripe has a metal2 stripe over it, strapped along its whole length:
 # source stripes run down to the VIN bus below the row and drain stripes up to the VOUT bus above it, so
 # every finger's current leaves straight across the row. The gates are joined by a poly bar above and one
 # below the diffusion, each contacted along its whole length to a metal1 bar; the two bars meet in metal1
 # at both ends of the row, and GATE leaves on metal2 from the left end. An n-tap ring tied to VIN sits in
 # the n-well around the row, and a p-tap ring (VSS) around the n-well. The Miller capacitor stands above
-# the VOUT bus, its metal3 bottom plate (VOUT) continuing the bus's metal3; the nulling resistor stands on
-# the substrate to its left, its lower end (ZN) rising to the capacitor's metal4 top plate near the plate's
-# lower left corner and its upper end (GATE) reaching the row by a metal2 riser at the left edge. No GATE
-# metal lies under VOUT metal but where the drain stripes cross the upper gate bar.
+# the VOUT bus, its metal3 bottom plate (VOUT) continuing the bus's metal3. Its direct share (XCF) fills
+# the corner left of the row, its bottom plate reaching up into the Miller capacitor's. The nulling
+# resistor stands on the substrate left of the Miller capacitor, its lower end (ZN) rising to that
+# capacitor's metal4 top plate near the plate's lower left corner and its upper end (GATE) reaching the
+# row by a metal2 riser at the left edge; the riser rises to metal4 beside the direct share and crosses to
+# its top plate. No GATE metal lies under VOUT metal but where the drain stripes cross the upper gate bar,
+# where the metal4 crosses the share's bottom plate edge and where GATE's metal2 runs under that plate.
 #
 # Bus widths. The kit's technology LEF allows 2.8 mA per um of metal1 or metal2 and 6.8 of metal3 (average,
-# 90 C), and 0.29 mA per via1 cut. At 10 mA a finger carries 83 uA and a stripe at most two fingers, 0.17 mA
+# 90 C), and 0.29 mA per via1 cut. At 10 mA a finger carries 167 uA and a stripe at most two fingers, 0.33 mA
 # against 0.73 mA for its 0.26 um of metal1 and as much again in metal2, and about 60 via1 cuts join the two.
 # Each bus is 10 um of metal2 with metal3 stacked on it, good for about 95 mA, nine times the full load even
 # where the whole current leaves from one end.
@@ -27,7 +30,7 @@ begin_cell pass
 
 # ---------------------------------------------------------------- sizes
 
-set FINGERS 120
+set FINGERS 60
 set FW 20.0         ;# finger width, as the schematic's W/nf
 set FL 0.15
 set C 0.17          ;# contact (licon, mcon)
@@ -35,9 +38,11 @@ set GC 0.06         ;# contact to gate
 set DE 0.06         ;# diffusion past the end contacts
 set TAPW 0.41       ;# tap strip: contact plus 0.12 each side
 set BUS 10.0        ;# VIN and VOUT bus width in metal2
-# Miller capacitor, 60 x 60 um of capm (cap_mim_m3_1, about 7.4 pF)
+# Miller capacitor, 60 x 53.33 um of capm (cap_mim_m3_1, about 6.4 pF), and its direct share, 20 x 20 um
 set CAP_W 60.0
-set CAP_L 60.0
+set CAP_L 53.33
+set SHARE_W 20.0
+set SHARE_L 20.0
 
 set PITCH [expr {$C + 2 * $GC + $FL}]
 set xd0 0.0
@@ -146,6 +151,13 @@ mim [expr {($cap_x0 + $cap_x1) / 2.0}] [+ $cap_y0 [/ $CAP_L 2]] $CAP_W $CAP_L
 # bottom plate down onto the bus
 R m3 [- $cap_x0 0.3] [- $vout_top 0.5] [+ $cap_x1 0.3] [+ $cap_y0 0.5]
 
+# direct share in the corner left of the row and below the Miller capacitor, its bottom plate reaching up
+# into that one's
+set share_x0 $cap_x0
+set share_y1 [- $vout_top 0.8]
+set share_cy [- $share_y1 [/ $SHARE_L 2]]
+mim [+ $share_x0 [/ $SHARE_W 2]] $share_cy $SHARE_W $SHARE_L
+
 # ---------------------------------------------------------------- nulling resistor
 
 # The kit's res_high_po_1p41 cell of L = 45: ends on metal1 pads 22.445 to 24.55 um from its centre, its
@@ -178,6 +190,11 @@ set gate_exit [+ $y0 [/ $FW 2]]
 R m2 [- $riser_x 0.5] [- $gate_exit 1.0] [+ $riser_x 0.5] [+ $gate_y 0.5]
 R m2 [- $riser_x 0.5] [- $gate_exit 1.0] $xl1 [+ $gate_exit 1.0]
 R via1 $xl0 [- $gate_exit 0.9] $xl1 [+ $gate_exit 0.9]
+
+# GATE: the riser up to metal4 beside the direct share, then across to its top plate
+via2 $riser_x $share_cy
+via3 $riser_x $share_cy
+R m4 [- $riser_x 0.3] [- $share_cy 0.6] [+ $share_x0 2.0] [+ $share_cy 0.6]
 
 # the resistor's guard ring joins the p-tap ring in local interconnect
 R li [- $rx 0.25] [+ $py1 0.05] [+ $rx 0.25] [- $ry 25.14]

@@ -173,7 +173,8 @@ def fit_pass_law(vsg, vsd, current, ut):
 def fit_admittance(frequency, gate, drain):
     """Gate and drain admittance of the pass cell with VIN and VOUT held: Cgs, Cgd, the Miller capacitor and Rz.
     The Miller branch is a capacitor at low frequency and its resistor far above the zero, so the capacitances
-    are read at the ends of the sweep and the resistor from the real part at the top decade."""
+    are read at the ends of the sweep and the resistor from the real part at the top decade. The Miller
+    capacitor's direct share, which has no resistor, is read with Cgd."""
     omega = 2 * np.pi * frequency
     low = (frequency >= 5e3) & (frequency <= 30e3)
     high = (frequency >= 50e6) & (frequency <= 200e6)

@@ -66,7 +66,7 @@ module huldo_loop(VIN, VSS, REF, VOUT, SENSE, OUT);
 
     real ut, vsense, vd, i_fb, i_ref, vsg_diode, i_mirror, i_amp;
     real vsg, vsd, inversion, i_pass;
-    real drive, i_under, i_over, load_share;
+    real drive, i_under, i_over, load_share, vsd_sensed, i_sensed;
 
     analog function real softplus;
         input x;
@@ -126,6 +126,7 @@ module huldo_loop(VIN, VSS, REF, VOUT, SENSE, OUT);
         i_pass = ispec * pow(inversion, alpha) * (1.0 + lambda * vsd);
         I(VIN, VOUT) <+ i_pass;
         I(VIN, OUT) <+ ddt(cgs * V(VIN, OUT));
+        // cgd also holds the Miller capacitor's direct share, which has no nulling resistor
         I(OUT, VOUT) <+ ddt(cgd * V(OUT, VOUT));
 
         // transmission gate, pull-up, comparator input and wiring on the gate
@@ -154,12 +155,17 @@ module huldo_loop(VIN, VSS, REF, VOUT, SENSE, OUT);
         I(OVER4, VSS) <+ V(OVER4, VSS) - V(OVER3, VSS);
         I(OVER4, VSS) <+ ddt(0.25 * over_tau * V(OVER4, VSS));
 
-        // dead zone, clamp, then division by the pass current; undershoot sinks OUT, overshoot pushes it
+        // The reducers sense the pass current from the pass gate alone (a replica, and a device on the gate),
+        // so they see it at the drain voltage of regulation, not at the drain's level during a step.
+        vsd_sensed = V(VIN, VSS) - V(REF, VSS) / ratio;
+        i_sensed = ispec * pow(softplus((vsg - vth + dibl * vsd_sensed) / (2.0 * n_pass * ut)), alpha) * (1.0 + lambda * vsd_sensed);
+
+        // dead zone, clamp, then division by the sensed pass current; undershoot sinks OUT, overshoot pushes it
         drive = under_gain * knee * softplus((V(UNDER4, VSS) - under_threshold) / knee);
-        load_share = 1.0 / (1.0 + pow(max(i_pass, 1e-9) / under_half, under_power));
+        load_share = 1.0 / (1.0 + pow(max(i_sensed, 1e-9) / under_half, under_power));
         i_under = under_limit * tanh(drive / under_limit) * load_share;
         drive = over_gain * knee * softplus((V(OVER4, VSS) - over_threshold) / knee);
-        load_share = 1.0 / (1.0 + pow(max(i_pass, 1e-9) / over_half, over_power));
+        load_share = 1.0 / (1.0 + pow(max(i_sensed, 1e-9) / over_half, over_power));
         i_over = over_limit * tanh(drive / over_limit) * load_share;
         I(OUT, VSS) <+ i_under;
         I(VIN, OUT) <+ i_over;

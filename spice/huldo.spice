@@ -1,8 +1,9 @@
 * HULDO regulator, assembled by hand from the leaf cells
 
 * Analog part with the kit cells at every crossing to the logic. FB_TAP and FB_RUN are one net in the
-* regulator, and so are VOUT and SENSE (the reducers' input); they are separate ports only so that benches can break the loops.
-.subckt huldo_analog VIN VSS VOUT VREF IBIAS CLK EN READY FB_TAP FB_RUN SENSE
+* regulator, and so are VOUT (the pass device's drain), DIV_TOP (the divider's top) and SENSE (the reducers' input);
+* they are separate ports only so that benches can break the loops.
+.subckt huldo_analog VIN VSS VOUT VREF IBIAS CLK EN READY FB_TAP FB_RUN SENSE DIV_TOP
 + CLK_D EN_D CMP_D HOLD_D SHORT_D CMPEN_D BOOST_D READY_D T0_D T1_D T2_D T3_D T4_D
 
 * bias and core
@@ -13,7 +14,7 @@ Cw_out OUT VSS 10f $ OUT from the core to the tgate and the comparator
 Cw_diode DIODE VSS 10f $ DIODE from the core to the comparator
 
 * feedback path
-Xdivider VOUT FB_TAP VSS divider
+Xdivider DIV_TOP FB_TAP VSS divider
 Xrun VIN VSS FB_RUN FB SHORT_N fbswitch
 Xshort VIN VSS VREF FB SHORT fbswitch
 
@@ -48,7 +49,7 @@ Xtrim4 T4_D VSS VSS VIN VIN T4 sky130_fd_sc_hd__buf_1
 
 * The regulator with its calibration logic
 .subckt huldo VIN VSS VOUT VREF IBIAS CLK EN READY
-Xanalog VIN VSS VOUT VREF IBIAS CLK EN READY FB_TAP FB_TAP VOUT
+Xanalog VIN VSS VOUT VREF IBIAS CLK EN READY FB_TAP FB_TAP VOUT VOUT
 + CLK_D EN_D CMP_D HOLD_D SHORT_D CMPEN_D BOOST_D READY_D T0_D T1_D T2_D T3_D T4_D huldo_analog
 Xlogic VIN VSS CLK_D EN_D CMP_D HOLD_D SHORT_D CMPEN_D BOOST_D READY_D T0_D T1_D T2_D T3_D T4_D huldo_logic
 .ends huldo

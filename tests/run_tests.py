@@ -45,6 +45,7 @@ EXPECTED = {
     "loop_two_poles": {"ugf_hz": (0.995e6, 0.01e6), "pm_deg": (84.29, 0.3), "gm_db": (None, 0)},
     "loop_three_poles": {"ugf_hz": (0.7664e6, 0.002e6), "pm_deg": (67.60, 0.3), "gm_db": (12.04, 0.05)},
     "loop_double_injection": {"ugf_hz": (0.7664e6, 0.002e6), "pm_deg": (67.60, 0.3), "gm_db": (12.04, 0.1)},
+    "loop_injection_sense_side": {"ugf_hz": (0.7664e6, 0.002e6), "pm_deg": (67.60, 0.3), "gm_db": (12.04, 0.1)},
     "loop_first_crossing_worst": {"ugf_hz": (1.005e6, 0.005e6), "pm_deg": (48.59, 0.3), "gm_db": (6.468, 0.05)},
     "loop_later_crossing_worst": {"ugf_hz": (1.010e6, 0.005e6), "pm_deg": (53.04, 0.3), "gm_db": (6.022, 0.05)},
     "loop_inverted": {"ugf_hz": (None, 0), "pm_deg": (None, 0), "gm_db": (None, 0)},
@@ -123,7 +124,7 @@ EXPECTED = {
     "boost_shift_short_run": {name: (None, 0) for name in BOOST_SHIFT_FIGURES},
 }
 # cases whose input is missing or garbled, so that ngspice must report an error
-MUST_FAIL = ["startup_missing_ready", "loop_injection_missing_source", "startup_ramp_missing_ready", "load_step_missing_out", "loop_missing_vout",
+MUST_FAIL = ["startup_missing_ready", "loop_injection_missing_source", "loop_injection_missing_driven", "startup_ramp_missing_ready", "load_step_missing_out", "loop_missing_vout",
              "leakage_missing_divider", "divider_ratio_missing_tap", "slope_missing_gain", "comparator_missing_strobe", "comparator_stuck",
              "fbswitch_missing_plot", "fbswitch_missing_current", "cosim_missing_strobe", "cosim_never_ready",
              "reducer_missing_vector", "reducer_short_run", "core_gain_missing_load", "core_swing_missing_out", "line_step_missing_vector",
@@ -742,6 +743,23 @@ def model_sink():
     return not wrong, "; ".join(wrong) or "sinks into VSS, sources from VIN"
 
 
+def model_sensed_share():
+    """The model divides its reducers' boost by the pass current at the drain voltage of regulation, as the
+    replica and the gate-driven device do, whatever VOUT does during the step (tests/cases/model_sensed_share.cir)."""
+    osdi = ROOT / "build/huldo_loop.osdi"
+    if not osdi.exists():
+        return False, f"{osdi} is missing: run make model"
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+        (Path(folder) / "model_sensed_share.cir").write_text((CASES / "model_sensed_share.cir").read_text())
+        done = subprocess.run(["ngspice", "-b", "model_sensed_share.cir"], cwd=folder, capture_output=True, text=True, timeout=120)
+    got = figures(done.stdout + done.stderr)
+    want = {"from_regulation_ua": -9.827, "from_above_ua": -9.827}
+    wrong = [f"{name} = {got.get(name)}, expected {value}" for name, value in want.items()
+             if name not in got or abs(got[name] - value) > 0.01]
+    return not wrong, "; ".join(wrong) or "half the boost at the half current, from either VOUT level"
+
+
 def load_frame():
     sys.path.insert(0, str(ROOT / "model"))
     import frame
@@ -826,7 +844,8 @@ SCRIPTS.update({"model_reading": model_reading, "model_pass_law": model_pass_law
                 "model_amplifier": model_amplifier, "model_mirror": model_mirror, "model_feedback": model_feedback,
                 "model_step": model_step, "model_reducer": model_reducer, "model_noise": model_noise,
                 "model_frame": model_frame, "model_figures_finite": model_figures_finite,
-                "model_loop_margins": model_loop_margins, "model_loop_names": model_loop_names, "model_sink": model_sink})
+                "model_loop_margins": model_loop_margins, "model_loop_names": model_loop_names, "model_sink": model_sink,
+                "model_sensed_share": model_sensed_share})
 
 
 def model_record():

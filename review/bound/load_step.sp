@@ -7,6 +7,7 @@ HULDO load step with ideal reducers, 0 to step_current and back with 0.3 us edge
 .include ../../benches/operating.inc
 Rloop FB_TAP FB_RUN 0.001
 Rsense VOUT SENSE 0.001
+Rtop VOUT DIV_TOP 0.001
 Iload VOUT 0 PWL(0 0 {trise} 0 {trise+0.3u} {step_current} {tfall} {step_current} {tfall+0.3u} 0)
 
 .control

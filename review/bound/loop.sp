@@ -9,6 +9,7 @@ Lbreak FB_TAP FB_RUN 1g
 Cinject FB_RUN inject 1
 Vinject inject 0 0 AC 1
 Rsense VOUT SENSE 0.001
+Rtop VOUT DIV_TOP 0.001
 
 .control
 set num_threads=1

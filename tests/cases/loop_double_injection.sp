@@ -18,6 +18,9 @@ Vtap FB_TAP BREAK 0
 Vvoltage FB_RUN BREAK 0 AC 1
 Icurrent 0 BREAK 0 AC 0
 Vout_level VOUT 0 1.2
+.control
+set driven = FB_RUN
+.endc
 .include ../../benches/loop_injection.inc
 .include ../../benches/measure_loop.inc
 .end

@@ -14,6 +14,9 @@ Rsource drive FB_TAP 1k
 Vtap FB_TAP BREAK 0
 Vvoltage FB_RUN BREAK 0 AC 1
 Vout_level VOUT 0 1.2
+.control
+set driven = FB_RUN
+.endc
 .include ../../benches/loop_injection.inc
 .include ../../benches/measure_loop.inc
 .end
