@@ -5,7 +5,7 @@ HULDO is a capacitor-free 1.2 V low-dropout regulator for the analog rail of an 
 readout chip, in the SKY130 kit. It runs from 1.6 to 2.0 V and supplies 0 to 10 mA into a 100 pF
 rail from -40 to 85 C, with about 10 uVrms of output noise from 100 Hz to 100 kHz. At every
 power-up it trims the offset of its error amplifier with a 5-bit successive-approximation search,
-so the output lands within 4 mV of 1.2 V at every corner. Two RC-differentiator spike reducers
+so the output lands within 2.5 mV of 1.2 V at every corner. Two RC-differentiator spike reducers
 raise the amplifier's drive while the output steps.
 
 Block diagram
@@ -18,7 +18,7 @@ Block diagram
     VREF --+--------> REF|             +--- pullup (HOLD) ---+
            |   +---------+---------+   |                     |
            +-fbswitch--->|FB       |   |                   GATE ---- pass ----+---- VOUT
-    FB_TAP -fbswitch---->|  huldo_core OUT --- tgate --------+   Cc, Rz       |     100 pF rail
+    FB_TAP -fbswitch---->|  huldo_core OUT --- tgate --------+   Cc, Rz, Cf   |     100 pF rail
            |   |  ea + trim_dac    |                                          |
            |   |  + spike_under    |<--------- VOUT --------------------------+
            |   |  + spike_over     |DIODE                                     |
@@ -32,15 +32,18 @@ Block diagram
 
 The error amplifier is an nfet_01v8_lvt pair with a pfet_01v8 mirror load. Each input device is
 a self-cascode, an 80/4 device under a 320/0.5 one on the same gate, which raises the DC gain to
-46.9 to 52.6 dB over the corners at 1 mA of load without a bias line (43.7 dB at 10 mA at ss_cold
-in an earlier run, listed in signoff/pending as gain_across_load). The trim DAC steers 31 unit currents between OUT and DIODE.
+46.4 to 55.3 dB over the corners at 1 mA of load without a bias line (38.3 dB at 10 mA at
+ss_cold, listed in signoff/pending as gain_across_load). The trim DAC steers 31 unit currents between OUT and DIODE.
 Each spike reducer senses the slope of VOUT through its own MIM capacitor, has a dead zone near
 0.2 V/us of slope, and has its gain divided by the pass current:
 the undershoot side reads the pass current from a 1/1000 replica of the pass device, and the
 overshoot side steers its push away from OUT through a device whose gate is the pass gate itself.
 Both stay off until READY. The
-pass device is 2400/0.15 pfet_01v8 with a 7.2 pF MIM Miller capacitor and a 10 kOhm res_high_po
-nulling resistor, and the divider is four res_high_po units, each drawn as two halves in a common
+pass device is 1200/0.15 pfet_01v8. Its 7.2 pF of MIM Miller capacitance is split: 6.4 pF sit
+behind a 10 kOhm res_high_po nulling resistor, and a direct share of 0.8 pF goes straight from the
+gate to VOUT. Above the nulling zero the share carries gate current that grows with the pass
+current, which damps the loop between no load and a few milliamperes (see Loop gain and supply
+rejection). The divider is four res_high_po units, each drawn as two halves in a common
 centroid, drawing 76.4 uA at tt. The comparator's input pair is 4/0.4 a side, drawn as a cross-quad.
 
 Ports
@@ -126,9 +129,11 @@ before it settles.
 
 A second bench ramps VIN from 0 to the corner's supply in 10 us with EN tied to VIN, the bias
 current following VIN and the reference and clock present from the start. READY comes 22.0 /
-23.0 / 22.0 us after the ramp starts at tt / ss_cold / ff_hot, with the same trimmed error as the
-steady start-up. The logic leaves reset halfway up the ramp and starts its search at 7.5 / 8.5 /
-7.5 us, with VIN at 1.35 / 1.36 / 1.50 V, so the first trim bit is tried before VIN has settled.
+23.0 / 21.5 us after the ramp starts at tt / ss_cold / ff_hot. The search ends at code 16 at tt
+and ss_cold, as in the steady start-up, and at code 15 at ff_hot, where the trimmed error is
+1.54 mV against the steady start-up's 2.47 mV at code 16. The logic leaves reset halfway up the
+ramp and starts its search at 7.5 / 8.5 / 7.0 us, with VIN at 1.35 / 1.36 / 1.40 V, so the first
+trim bit is tried before VIN has settled.
 While VIN is under 0.5 V the reference lifts VOUT to 0.53 / 0.42 / 0.44 V through the feedback
 switches, which cannot turn off with VIN below REF. The bench starts in reset only because the
 logic's simulation model does, and silicon logic would need a power-on reset to be safe with EN
@@ -139,15 +144,13 @@ Results
 
 .. include:: results_table.rst
 
-At the three corners the error before trim equals the error after it. Without mismatch the
-pair's offset is well under one trim step (0.5 mV at the input), so the search ends at code 16,
-the code that the untrimmed bench holds, and both benches see the same circuit. In the mismatch
-run 18 of the 20 samples end at code 16 too, so their offset at the calibration point is also
-under one step, and the spread of their error, 0.62 to 2.94 mV, comes from mismatch that the
-trim does not null. Two samples end at code 17: in one the error falls from
-1.15 to 0.91 mV, in the other it rises from 1.14 to 2.00 mV, because the trim nulls the offset
+At the three corners the search ends at code 16, the code that the untrimmed bench holds, so
+the error before trim equals the error after it. In the mismatch run 17 of the 20 samples end at
+code 16 and three at code 17: in two of those the error falls (from 1.92 to 1.05 mV and from 1.26
+to 0.93 mV) and in the third it rises from 1.11 to 1.94 mV, because the trim nulls the offset
 where OUT meets DIODE during calibration while the error is read at no load and at 10 mA
-(signoff/pending, trim_residue).
+(signoff/pending, trim_residue). Over the 20 samples the trimmed error spreads from 0.83 to
+3.93 mV.
 
 Each drawn block on its own, with its area, wiring capacitance and row, is in Drawn blocks below;
 each ends in SIGNOFF PASS in its own configuration.
@@ -156,10 +159,10 @@ Undershoot and overshoot miss their 60 mV by a factor of two to three, and the o
 than twice beyond 6 mV after each edge. These rows stay open after six recorded design attempts
 (doc/attempts, and doc/design_notes.rst, load-step attempts). An integrator who needs the 60 mV
 must hold the rail up with charge of its own during the first hundred nanoseconds of a step.
-Size it from the transistor figures, 160.9 / 122.1 / 184.3 mV at tt / ss_cold / ff_hot for 10 mA
-in 0.3 us, and not from the loop model, whose undershoot reads 8.3 % low, 1.2 % high and 6.1 % low
-(147.6 / 123.6 / 173.1 mV). As a first estimate, not simulated, the charge that the rail loses at
-ff_hot, 100 pF times 184.3 mV, held to 60 mV needs about 310 pF on the rail in all. Extra capacitance
+Size it from the transistor figures, 139.1 / 106.9 / 162.0 mV at tt / ss_cold / ff_hot for 10 mA
+in 0.3 us, and not from the loop model, whose undershoot reads 0.7 % low, 11.3 % high and 2.6 % low
+(138.1 / 118.9 / 157.8 mV). As a first estimate, not simulated, the charge that the rail loses at
+ff_hot, 100 pF times 162.0 mV, held to 60 mV needs about 270 pF on the rail in all. Extra capacitance
 also lowers the output pole, so the loop margin at no load must be checked again with it.
 
 Quiescent current
@@ -178,25 +181,42 @@ The shaded band is the specification's 60 mV.
 
 .. image:: load_edges.png
 
-The same bench with steps of 1 and 3 mA gives 64.6 / 45.9 / 94.1 mV and 98.9 / 81.3 / 112.1 mV of
-undershoot and 65.1 / 54.6 / 62.5 mV and 89.0 / 77.7 / 97.5 mV of overshoot at tt / ss_cold /
-ff_hot. After every step VOUT settles with under 0.002 mV of ripple, but it crosses the 6 mV band
-6 to 21 times on the way, because both reducers fire in bursts; those extrema rows stay open
-(doc/attempts). On a line step of VIN from 1.6 to 2.0 V in 1 us and back the reducers add 1.67 /
-3.66 / 0.24 mV to VOUT's deviation at tt / ss_cold / ff_hot, since the undershoot side holds its input from VIN; that row is open too. VOUT moves by at
-most 0.24 mV when BOOST_EN falls.
+The same bench with steps of 1 and 3 mA gives 60.5 / 46.8 / 82.9 mV and 89.6 / 67.2 / 102.2 mV of
+undershoot and 61.5 / 51.4 / 64.2 mV and 86.7 / 76.9 / 92.7 mV of overshoot at tt / ss_cold /
+ff_hot. After every step VOUT settles with no ripple, but it turns beyond 6 mV of its final level
+7 / 3 / 10 times after the 1 mA edges, 5 / 3 / 11 times after the 3 mA edges and 4 / 3 / 7 times
+after the 10 mA edges. With BOOST_EN held low the same edges turn twice at every corner (three
+times after the 1 mA edges at ss_cold), so the turns beyond those are the reducers', which fire
+in bursts; the extrema rows stay open (doc/attempts). The loop itself rang longer before it was
+damped between the named loads: on the circuit of 3a07a1d with BOOST_EN low the 1 mA edges turned
+3 / 10 / 2 times and the 3 mA edges 4 / 5 / 2 times (doc/design_notes.rst, Loop ringing between
+the named loads). On a line step of VIN from 1.6 to 2.0 V in 1 us and back the reducers add 0.03 /
+1.54 / under 0.01 mV to VOUT's deviation at tt / ss_cold / ff_hot, since the undershoot side holds
+its input from VIN; that row is open too. VOUT moves by at most 0.31 mV when BOOST_EN falls.
 
 Loop gain and supply rejection
 ------------------------------
 
 The loop is broken at the divider tap and measured by double injection, a voltage and then a
 current injected at the break, so that neither the divider's 3 kOhm nor the gates at FB load the
-result. At no load the crossover lies at 1.60 / 2.02 / 1.38 MHz at tt / ss_cold / ff_hot, with 54.0 / 53.5 / 54.7 degrees of
-phase margin and 15.3 / 11.4 / 17.5 dB of gain margin. At 10 mA the output pole moves up: the phase margin is
-108.7 / 95.5 / 102.6 degrees and the gain margin 10.9 / 9.4 / 13.3 dB, the smallest at ss_cold. Outside the locked corners the no-load margin falls to 47.7 degrees at ss,
--40 C, 1.6 V with low passives (doc/design_review.rst, Crossings), which signoff/pending lists.
-PSRR at 100 kHz is 25.19 dB at worst (ff_hot, 1.6 V). Outside the locked corners PSRR falls to 23.9 dB
-at ff, 85 C, 2.0 V with high passives, which is listed too.
+result. The load is a resistor that draws the load current. At no load the crossover lies at
+1.61 / 1.95 / 1.43 MHz at tt / ss_cold / ff_hot, with 52.6 / 53.1 / 53.1 degrees of phase margin
+and 15.3 / 11.9 / 17.2 dB of gain margin. At 10 mA the output pole moves up: the phase margin is
+102.1 / 95.5 / 96.8 degrees and the gain margin 14.1 / 12.7 / 15.8 dB. A current-sink load has no
+conductance to damp the output, so it leaves less margin than the resistor.
+
+Between the named loads the loop keeps least margin with slow transistors at -40 C and 2.0 V. The
+loop_sink bench breaks the loop at VOUT, between the pass device's drain with the rail and a current
+sink, and the divider's top with the reducers' input. There it gives 85.6 / 89.7 / 91.9 degrees and
+6.59 / 6.84 / 7.08 dB at 1 / 1.5 / 2 mA, and 82.6 degrees and 5.60 dB at worst over 20 mismatch
+samples at 1.5 mA. ``make review-loads`` runs the same bench at every load from 0 to 10 mA, for each
+process at both ends of temperature and supply: every load from 0.3 mA keeps 69.9 degrees and
+6.59 dB or more. At no load with slow transistors and low passives the margin falls to 47.1
+degrees at 85 C, 1.6 V, which signoff/pending lists (pm_crossings).
+
+PSRR at 100 kHz is 25.39 dB at worst (ff_hot, 1.6 V). Outside the locked corners PSRR falls to
+24.27 dB at ss, 85 C, 1.6 V and to 23.64 dB at ff, 85 C, 2.0 V with high passives, which is
+listed too.
 
 .. image:: loop_gain.png
 
@@ -206,7 +226,7 @@ Noise
 -----
 
 Output noise density at 10 mA from .noise, with the reference's noise excluded (extracted blocks):
-9.39 / 8.09 / 10.76 uVrms from 100 Hz to 100 kHz at tt / ss_cold / ff_hot. Flicker noise of the input pair
+9.39 / 8.07 / 10.76 uVrms from 100 Hz to 100 kHz at tt / ss_cold / ff_hot. Flicker noise of the input pair
 dominates below a few kilohertz.
 
 .. image:: noise_density.png
@@ -219,11 +239,11 @@ benches on the extracted blocks: the pass device's current law and capacitances,
 that the tgate, pullup and comparator add at the pass gate, the lag from VOUT into FB, the
 amplifier's pair with its tail, lag and mirror (the DIODE node's capacitance and diode law) and
 the trim current, both reducers' slope currents with their dead zone, clamp, lag and division by
-the pass current, and the amplifier's input noise from a bench of the core alone. The model then
+the pass current (taken, as the reducers sense it, from the pass gate at the regulated output), and the amplifier's input noise from a bench of the core alone. The model then
 runs its own load step, .noise and loop gain, and the model bench prints each beside the
 transistors' at the same corner:
 
-.. list-table:: Model against the extracted blocks, CI run of 7829f4a
+.. list-table:: Model against the extracted blocks, CI run of 46f9177
    :header-rows: 1
 
    * - Figure
@@ -231,48 +251,50 @@ transistors' at the same corner:
      - ss_cold
      - ff_hot
    * - Undershoot, 0 to 10 mA in 0.3 us, model / transistors (mV)
-     - 147.6 / 160.9
-     - 123.6 / 122.1
-     - 173.1 / 184.3
+     - 138.1 / 139.1
+     - 118.9 / 106.9
+     - 157.8 / 162.0
    * - Overshoot, model / transistors (mV)
-     - 131.5 / 126.7
-     - 120.1 / 117.5
-     - 145.0 / 143.8
+     - 128.0 / 124.2
+     - 118.6 / 116.3
+     - 135.7 / 137.1
    * - Output noise at 10 mA, model / transistors (uVrms)
      - 9.34 / 9.39
-     - 8.18 / 8.09
+     - 8.18 / 8.07
      - 10.68 / 10.76
    * - Phase margin at no load, model / transistors (deg)
-     - 56.1 / 54.0
-     - 55.0 / 53.5
-     - 55.0 / 54.7
+     - 54.3 / 52.6
+     - 54.3 / 53.1
+     - 53.4 / 53.1
    * - Gain margin at no load, model / transistors (dB)
-     - 14.2 / 15.3
-     - 10.4 / 11.4
-     - 16.4 / 17.5
+     - 14.3 / 15.3
+     - 10.7 / 11.9
+     - 16.2 / 17.2
    * - Phase margin at 10 mA, model / transistors (deg)
-     - 107.2 / 108.7
-     - 98.2 / 95.5
-     - 100.7 / 102.6
+     - 101.6 / 102.1
+     - 97.5 / 95.5
+     - 96.2 / 96.8
    * - Gain margin at 10 mA, model / transistors (dB)
-     - 16.5 / 10.9
-     - 13.9 / 9.4
-     - 19.5 / 13.3
+     - 17.9 / 14.1
+     - 15.1 / 12.7
+     - 20.4 / 15.8
    * - Amplifier sink 10 ns into a 0.15 V step of FB, model / transistors (uA)
-     - 4.9 / 8.8
-     - 5.3 / 10.1
+     - 5.0 / 8.8
+     - 5.3 / 10.2
      - 4.5 / 8.3
    * - Amplifier sink 200 ns into that step, model / transistors (uA)
-     - 12.4 / 12.5
+     - 12.4 / 12.6
      - 12.3 / 12.6
-     - 12.2 / 12.4
+     - 12.2 / 12.5
 
 The agreement row allows the model's undershoot to differ from the transistors' by 20 %; it reads
-8.3 % low, 1.2 % high and 6.1 % low. Most of the remaining gap lies in the first 10 ns of a large step, where the
-core's amplifier sinks about twice what the model does (doc/design_notes.rst, Model amplifier's
-mirror and feedback lag). The model's noise is within 1.1 % of the transistors'. Its
-phase margin sits within 2.7 degrees of the transistors' at both loads, and its gain margin
-at 10 mA reads 4.5 to 6.2 dB high, so the model is not the place to judge the 10 mA gain margin.
+0.7 % low, 11.3 % high and 2.6 % low. Most of the remaining gap lies in the first tens of
+nanoseconds of a large step, where the core's amplifier sinks about twice what the model does and
+the undershoot reducer rises faster than the model's lags (doc/design_notes.rst, Model amplifier's
+mirror and feedback lag, and Loop ringing between the named loads). The model's noise is within
+1.4 % of the transistors'. Its phase margin sits within 2 degrees of the transistors' at both
+loads, and its gain margin at 10 mA reads 2.3 to 4.6 dB high, so the model is not the place to
+judge the 10 mA gain margin.
 
 .. image:: model_step.png
 
@@ -281,9 +303,9 @@ each 1 to 2 us long and each drawing its own current between 2 and 10 mA, from a
 with 2026, with 0.3 us edges. The columns start from no load 5 us before the first line and return
 to it for 10 us of blanking after the last, so the frame has 65 edges in 106 us. Droop, overshoot
 and settling are read against the level that the model's own DC sweep gives at the current then
-flowing. On the model the frame's worst droop is 140.8 / 114.0 / 165.7 mV at tt / ss_cold / ff_hot, on the
-first edge from no load; between lines the worst droop is 21.8 / 17.0 / 27.8 mV. The worst overshoot is
-124.1 / 112.4 / 135.2 mV, on the return to no load. VOUT settles into 6 mV within 0.91 us of every
+flowing. On the model the frame's worst droop is 132.1 / 111.3 / 151.7 mV at tt / ss_cold / ff_hot, on the
+first edge from no load; between lines the worst droop is 24.3 / 19.4 / 30.1 mV. The worst overshoot is
+120.1 / 110.1 / 122.1 mV. VOUT settles into 6 mV within 0.87 us of every
 edge, before the next one comes, and the blanking shows 0 mV of ripple. The droop
 misses the specification's 60 mV for the same reason as the load step.
 
@@ -294,8 +316,10 @@ Calibration logic
 
 The logic (rtl/huldo_cal.sv) passes its self-checking bench in Icarus with 0 failures in 77,070 checks over 1,509 calibrations against a
 behavioural amplifier whose gain is 37.1, 46 and 52.6 dB in turn, the range of the extracted core
-from the calibration point at ss_cold to 1 mA at ff_hot, and its reset test with no unknown
-output. Routed by the stock OpenROAD flow for sky130hd it has 112 cells in 1,181 um2, no
+from the calibration point at ss_cold to 1 mA at ff_hot as it was with the 2400 um pass device, and
+its reset test with no unknown output. Calibration runs with OUT isolated from the pass gate, so
+the pass device does not set the gain then; the core's gain at 1 mA at ff_hot is now 55.3 dB, and
+the bench has not been run at that gain. Routed by the stock OpenROAD flow for sky130hd it has 112 cells in 1,181 um2, no
 routing or antenna violation, and 0.22 ns of worst hold slack (fast corner) and 238.7 ns of
 worst setup slack (slow corner) with a 5 % derate.
 
@@ -306,7 +330,7 @@ Every analog block but the small switches (fbswitch, tgate, pullup) and the bias
 its own hand-written Magic script under layout/, sharing the primitives of layout/primitives.tcl,
 and is judged on its own by a configuration of kind analog in signoff/ with one row of its own.
 Each picture is drawn by tools/plot_layout.py (``make layout-plot``) from the GDS that the named
-script writes with ``make layout``; the figures come from the CI run of 7829f4a.
+script writes with ``make layout``; the figures come from the CI run of 46f9177.
 
 .. list-table::
    :header-rows: 1
@@ -320,15 +344,15 @@ script writes with ``make layout``; the figures come from the CI run of 7829f4a.
    * - core (amplifier, trim DAC, both reducers)
      - layout/huldo_core.tcl
      - 40,795 um2
-     - 2,467 fF
+     - 2,457 fF
      - DC gain FB to OUT at 1 mA, at least 46 dB
-     - 51.8 / 46.9 / 52.6 dB
+     - 51.7 / 46.4 / 55.3 dB
    * - pass stage
      - layout/pass.tcl
-     - 7,089 um2
-     - 1,411 fF
+     - 6,632 um2
+     - 926 fF
      - drain current at 0.4 V of drop, gate at 0.35 V, at least 10 mA
-     - 146.7 / 45.1 / 220.4 mA
+     - 73.3 / 22.6 / 110.2 mA
    * - divider
      - layout/divider.tcl
      - 3,260 um2
@@ -354,11 +378,13 @@ its switches, and the two reducers with their MIM capacitors.
 
 .. image:: layout_pass.png
 
-The pass stage (layout/pass.tcl). The 120 fingers of 20/0.15 stand in one row on one diffusion,
+The pass stage (layout/pass.tcl). The 60 fingers of 20/0.15 stand in one row on one diffusion,
 the gate strapped by a poly bar above and below the row, inside an n-tap ring to VIN and a p-tap
 ring to VSS. VIN (below) and VOUT (above) are 10 um buses of metal2 and metal3, good for about
-95 mA. The 60 x 60 um Miller capacitor stands above the VOUT bus, its bottom plate the bus's
-metal3, and the nulling resistor on the substrate to its left.
+95 mA. The 60 x 53.33 um Miller capacitor stands above the VOUT bus, its bottom plate the bus's
+metal3, with the nulling resistor on the substrate to its left. The 20 x 20 um direct share fills
+the corner left of the row on the same bottom plate, its top plate reached from the gate's metal2
+riser in metal4.
 
 .. image:: layout_divider.png
 
@@ -377,9 +403,12 @@ and the set-reset NORs stand beside the latch, one of each on either side.
 Extracted blocks against schematics
 -----------------------------------
 
-Every row of signoff/huldo.toml, worst per corner, with the pass stage, divider and comparator as
-schematics carrying estimated wire loads (CI run of a86d0b7, the core already extracted) and with
-them drawn and extracted (CI run of 7829f4a). No row moved by more than its margin. The larger moves
+Every row of signoff/huldo.toml as it then stood, worst per corner, with the pass stage, divider and
+comparator as schematics carrying estimated wire loads (CI run of a86d0b7, the core already
+extracted) and with them drawn and extracted (CI run of 7829f4a). Both runs are of the circuit
+before the loop was damped between the named loads, with the 2400 um pass device and no direct
+share, so the table shows what drawing the blocks changed, not the present figures. No row moved by
+more than its margin. The larger moves
 are explained in doc/design_notes.rst, Extracted blocks against the schematics. The table is typed
 out by tools/extraction_table.py: run ``bash .ci/run`` in a fresh clone of each commit, then
 ``make extraction-table BEFORE=CLONE_A/build/signoff/huldo/spec/values.csv BEFORE_RUN="CI run of
@@ -391,7 +420,7 @@ the clones of a86d0b7 and 7829f4a.
 Runs and tools
 --------------
 
-Every figure in this datasheet, its curves and its results table comes from the CI run of commit 7829f4a on 2026-12-25
+Every figure in this datasheet, its curves and its results table comes from the CI run of commit 46f9177 on 2026-12-25
 (``bash .ci/run`` in a fresh clone with an empty HOME, which runs ``signoff run`` on
 signoff/huldo.toml and on the configurations of the drawn blocks: huldo_core.toml, pass.toml,
 divider.toml and comparator.toml), unless a figure names another run. "Extracted blocks" means the

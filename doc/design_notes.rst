@@ -448,9 +448,10 @@ Extrema after a load edge
 The extrema row counts every turn of VOUT beyond 6 mV of the level that follows, with 1 mV of
 hysteresis. The first cut gave 4 at typical before any reducer change: after the load is released
 VOUT rises 10.7 mV within 20 ns, dips to 6.8 mV as the Miller capacitor kicks the gate, and only
-then overshoots by 167 mV and undershoots by 36 mV. The present cut gives 4 at tt and ff_hot and
-7 at ss_cold, and 4 to 5 over 20 mismatch samples at tt. Both the extrema rows stay open with the
-spike rows, since the fast wiggles come from the same gate dynamics.
+then overshoots by 167 mV and undershoots by 36 mV. The present cut gives 4 / 3 / 7 at tt /
+ss_cold / ff_hot and 3 to 5 over 20 mismatch samples at tt (CI run of 46f9177). With BOOST_EN held
+low the loop alone turns twice, so the rest are the reducers' bursts (Loop ringing between the named
+loads, below); the extrema rows stay open with the spike rows.
 
 Slope-loop margin
 -----------------
@@ -808,13 +809,16 @@ without it, the agreement row still passed, and the frame's settling moved from 
 A row made up to catch it would have been a new gate chosen for the fault, so that slip was
 dropped.
 
-The fault kept (tests/faults/miller_cap_short.patch) types the Miller capacitor's length as 6 um
-for 60 um in cells/pass.cir, which leaves 0.71 pF of its 7.2 pF. The fit first refused it, since its
-lower bound on the capacitor was 1 pF, so that bound is now 0.1 pF. In a scratch copy at tt
-(``signoff sim signoff/huldo.toml model --corner tt``) the fitted loop then rings after each line
-edge of the frame: frame settling 4.89 us against the 2 us of the frame_settle row (0.95 us without
-the slip), while the model still agrees with the transistors' undershoot within 5.1 %. The pass
-cell is not drawn, so the patch touches the schematic alone.
+The fault kept (tests/faults/miller_cap_short.patch) types the Miller capacitor's length short in
+cells/pass.cir and in layout/pass.tcl. On the 2400 um pass device it typed 6 um for 60 um, which left
+0.71 pF of 7.2 pF. The fit first refused it, since its lower bound on the capacitor was 1 pF, so that
+bound is now 0.1 pF. Since the pass device was halved the slip types 5.33 um for 53.33 um, leaving
+0.66 pF behind the resistor beside the 0.8 pF direct share, which the slip does not touch. In the CI
+run of 46f9177 the fitted loop then leaves one edge of the readout frame at ss_cold unsettled when the
+next edge comes, so frame_settle has no value there, and settles in 1.23 us at ff_hot (0.86 us without
+the slip) and 0.82 us at tt (as without it); the model still agrees with the transistors' undershoot
+within 14.4 %. The catch now rests on that one corner: with the share in place the shortened
+capacitor leaves a better damped loop than it did before.
 
 Long noise record on the model
 ------------------------------
@@ -1064,3 +1068,95 @@ transconductance above 10 MHz has more excess phase from the mirror and the tail
 lags give, and the model has no tgate resistance (0.7 dB). A fit of two poles and a right-half-plane
 zero over 1 to 60 MHz moved it toward the transistors but lowered the model's undershoot, so it was
 not kept.
+
+Loop ringing between the named loads
+-------------------------------------
+
+The loop bench ran only at no load and at 10 mA, with a resistor as the load, and the crossings
+run left out slow transistors at -40 C and 2.0 V. Between those loads the loop had almost no margin.
+benches/loop_sink.sp now breaks the loop at VOUT by double injection, between the pass device's
+drain with the rail and a current sink, and everything that senses VOUT (the divider's top, on the
+new port DIV_TOP of huldo_analog, and the reducers' input). On the circuit of 3a07a1d at ss, -40 C,
+2.0 V it gave 16.3 / 18.8 / 25.6 degrees of phase margin and 1.14 / 1.03 / 1.14 dB of gain margin
+at 1 / 1.5 / 2 mA, and 120 mismatch samples at 1.5 mA (``make review-loop-mismatch`` with that
+circuit) gave -12.7 to 37.6 degrees, six samples below zero, and -0.85 to 1.86 dB.
+
+Cause. Above the nulling zero (10 kOhm with 7.2 pF, near 2.2 MHz) the Miller branch acts as the
+resistor, so the loop gain flattens at the amplifier's transconductance times the divider ratio times
+that resistor, which is the crossover frequency over the zero frequency, just above unity. There the
+pass gate (about 3.2 pF at 1.5 mA, 2 pF of it the pass device, from an AC probe of the GATE node in
+a scratch copy) and the 100 pF rail form a resonance through the resistor, near the square root of
+gm2 over Rz CL Cg, about 12 MHz at 1.5 mA, with little damping, so the last unity crossing falls
+where the phase is near -180 degrees. At no load the pass device's gm is small and its output pole
+lies below the crossover, which is what the zero was placed to cancel; at 10 mA the pass device's
+output conductance (12 mS) damps the pair. With BOOST_EN held low the loop gain hardly moves, so the
+reducers are not the cause.
+
+Attempts, each a scratch copy with the pass cell as a schematic carrying its extracted wiring
+capacitances and every other drawn block extracted, judged by the no-load margin at ss_cold, 1.6 V
+and the worst gain margin from 0.3 to 5 mA at ss, -40 C, 2.0 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - No-load margin
+     - Worst gain margin, 0.3 to 5 mA
+   * - None
+     - 53.5 deg
+     - 1.0 dB
+   * - Nulling resistor 7.8 kOhm (L = 35)
+     - 53.5 deg
+     - 3.2 dB
+   * - Direct share of 0.5 / 0.8 / 1.2 pF from GATE to VOUT, 2400 um pass device, total kept
+     - 50.9 / 49.5 / 47.8 deg
+     - 4.9 / 6.4 / 7.9 dB
+   * - 1 pF across the nulling resistor instead
+     - 45.9 deg
+     - 5.4 dB
+   * - Pass device of 1800 / 1200 um, no share
+     - 55.7 / 58.3 deg
+     - 0.9 / 0.9 dB
+   * - Pass device of 900 um with a 0.8 pF share (and the tgate at 8 um in that copy)
+     - 54.5 deg
+     - 6.7 dB, but PSRR 24.7 dB at ss_cold, 1.6 V
+   * - Pass device of 1200 um with a 0.8 pF share (kept)
+     - 53.1 deg
+     - 6.5 dB
+
+The direct share damps the pair through its current, the gate's share of the output slope, which
+grows with the pass device's transconductance, so it acts in proportion to the load. Alone it costs
+no-load margin, since the part behind the resistor is smaller and the zero moves up. Halving the
+pass device (a drain current of 22.6 mA at ss_cold at the lowest gate level, against 10 mA needed)
+removes about 1 pF from the gate and gives that margin back. Keeping the total at 7.2 pF keeps the
+crossover, so PSRR stays put (25.39 dB at worst against 25.19 dB before).
+
+Two followers of the pass device had to follow it. The undershoot reducer's 2.4 um replica then sensed
+twice its intended share of the pass current, and the overshoot side's 36 um knee diode sat at
+1/33 of the pass device, so both reducers divided their boost at half the load they were drawn for.
+They are now 1.2 um and 18 um (1/1000 and 1/67). With that the loop model's undershoot read 20.4 %
+high at ss_cold against the transistors' (``signoff sim signoff/huldo.toml model`` at that corner):
+the model divided the reducers' boost by its own pass current, which rises as VOUT falls during a
+step, while the replica and the gate-driven device see the pass gate alone. A scratch model step
+with the division by the current at the regulated drain voltage gave 118.9 mV against the
+transistors' 106.9 mV, and the model now does that (model/huldo_loop.va, with the known-answer case
+tests/cases/model_sensed_share.cir). The gap left at ss_cold is in the first tens of nanoseconds:
+at 15 ns into a 4 V/us ramp the core's undershoot reducer gives 17.1 uA where the fitted model gives
+9.1 uA, and neither more lags nor an exponent on the drive brought the fit closer there.
+
+Runs of the kept cut, commit 46f9177: the current-sink rows give 85.6 / 89.7 / 91.9 degrees and
+6.59 / 6.84 / 7.08 dB at 1 / 1.5 / 2 mA (CI run); ``make review-loop-mismatch`` gives 82.6 to 95.3
+degrees and 5.05 to 7.81 dB over 120 samples; ``make review-loads`` keeps 69.9 degrees and 6.59 dB
+or more at every load from 0.3 to 10 mA for tt, ss and ff at both ends of temperature and supply,
+and at no load misses 50 degrees only with slow transistors and low passives (47.1 degrees at
+85 C, 1.6 V; 48.7 degrees on the circuit of 3a07a1d), which stays listed (pm_crossings). The core's
+gain at 1 mA at ss_cold fell from 46.9 to 46.4 dB, since the smaller pass device puts the gate lower
+at a given load.
+
+The turns after the load edges were counted with BOOST_EN held low (``signoff sim signoff/huldo.toml
+load_step_1ma load_step_3ma load_step --at boost=0``, with boost=0,1 for the old circuit). On the
+circuit of 3a07a1d the loop alone turned 3 / 10 / 2 times after the 1 mA edges and 4 / 5 / 2 times
+after the 3 mA edges at tt / ss_cold / ff_hot; with the reducers on, 8 / 9 / 21 and 7 / 11 / 12. On
+the kept cut the loop alone turns twice after every edge (three times after the 1 mA edges at
+ss_cold), and with the reducers on 7 / 3 / 10, 5 / 3 / 11 and 4 / 3 / 7 after the 1, 3 and 10 mA
+edges, so the turns the extrema rows still count are the reducers' bursts.

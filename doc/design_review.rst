@@ -345,6 +345,11 @@ of those rows names its own run.
      - minor
      - Left out.
      - none needed
+   * - 35
+     - Current sink, 1 to 2 mA, ss, -40 C, 2.0 V: 16 to 26 degrees; mismatch oscillates.
+     - serious
+     - Pass device 1200 um, 0.8 pF direct Miller share.
+     - ``loop_sink`` rows, CI run of 46f9177: 85.6 degrees; review-loop-mismatch 82.6.
 
 Crossings
 ---------

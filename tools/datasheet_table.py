@@ -22,6 +22,11 @@ ROWS = {
     "noise": ("Output noise, 100 Hz to 100 kHz, 10 mA", "at most 60 uVrms", "extracted blocks"),
     "psrr": ("PSRR at 100 kHz, 10 mA, worst of 1.6, 1.8 and 2.0 V", "at least 25 dB", "extracted blocks"),
     "phase_margin": ("Phase margin, worst of 0 and 10 mA", "at least 50 deg", "extracted blocks"),
+    "phase_margin_between": ("Phase margin under a 1, 1.5 and 2 mA current sink at 2.0 V", "at least 50 deg",
+                             "extracted blocks"),
+    "phase_margin_between_mismatch": ("That phase margin at 1.5 mA, 20 mismatch samples (worst)", "at least 50 deg",
+                                      "extracted blocks"),
+    "gain_margin_between": ("Gain margin under a 1, 1.5 and 2 mA current sink at 2.0 V", "printed", "extracted blocks"),
     "settle": ("Settling into 6 mV after each load edge", "at most 2 us", "extracted blocks"),
     "extrema": ("Extrema beyond 6 mV after each load edge", "at most 2", "extracted blocks"),
     "ripple": ("Steady ripple at 0 and 10 mA", "at most 2 mV", "extracted blocks"),
@@ -50,7 +55,8 @@ ROWS = {
 }
 
 # rows where the larger value is the worse one
-LOWER_IS_WORSE = {"psrr", "phase_margin", "flow_slack"}
+LOWER_IS_WORSE = {"psrr", "phase_margin", "phase_margin_between", "phase_margin_between_mismatch", "gain_margin_between",
+                  "flow_slack"}
 
 
 def read(path):
