@@ -727,37 +727,38 @@ def model_loop_names():
         return True, "idle and full margins filed in both orders, missing gain margin refused"
 
 
-def model_sink():
-    """The model's amplifier sinks OUT into VSS and sources it from VIN (tests/cases/model_sink.cir)."""
+def model_case(name):
+    """Figures that a case deck prints when run on the compiled loop model, or None and the reason."""
     osdi = ROOT / "build/huldo_loop.osdi"
     if not osdi.exists():
-        return False, f"{osdi} is missing: run make model"
+        return None, f"{osdi} is missing: run make model"
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
-        (Path(folder) / "model_sink.cir").write_text((CASES / "model_sink.cir").read_text())
-        done = subprocess.run(["ngspice", "-b", "model_sink.cir"], cwd=folder, capture_output=True, text=True, timeout=120)
-    got = figures(done.stdout + done.stderr)
+        (Path(folder) / name).write_text((CASES / name).read_text())
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=120)
+    return figures(done.stdout + done.stderr), ""
+
+
+def model_figures_near(name, want, done):
+    got, missing = model_case(name)
+    if got is None:
+        return False, missing
+    wrong = [f"{figure} = {got.get(figure)}, expected {value}" for figure, value in want.items()
+             if figure not in got or abs(got[figure] - value) > 0.01]
+    return not wrong, "; ".join(wrong) or done
+
+
+def model_sink():
+    """The model's amplifier sinks OUT into VSS and sources it from VIN (tests/cases/model_sink.cir)."""
     want = {"sink_supply_ua": 1.679, "sink_ground_ua": 1.679, "source_supply_ua": 23.100, "source_ground_ua": 23.100}
-    wrong = [f"{name} = {got.get(name)}, expected {value}" for name, value in want.items()
-             if name not in got or abs(got[name] - value) > 0.01]
-    return not wrong, "; ".join(wrong) or "sinks into VSS, sources from VIN"
+    return model_figures_near("model_sink.cir", want, "sinks into VSS, sources from VIN")
 
 
 def model_sensed_share():
     """The model divides its reducers' boost by the pass current at the drain voltage of regulation, as the
     replica and the gate-driven device do, whatever VOUT does during the step (tests/cases/model_sensed_share.cir)."""
-    osdi = ROOT / "build/huldo_loop.osdi"
-    if not osdi.exists():
-        return False, f"{osdi} is missing: run make model"
-    with tempfile.TemporaryDirectory() as folder:
-        (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
-        (Path(folder) / "model_sensed_share.cir").write_text((CASES / "model_sensed_share.cir").read_text())
-        done = subprocess.run(["ngspice", "-b", "model_sensed_share.cir"], cwd=folder, capture_output=True, text=True, timeout=120)
-    got = figures(done.stdout + done.stderr)
     want = {"from_regulation_ua": -9.827, "from_above_ua": -9.827}
-    wrong = [f"{name} = {got.get(name)}, expected {value}" for name, value in want.items()
-             if name not in got or abs(got[name] - value) > 0.01]
-    return not wrong, "; ".join(wrong) or "half the boost at the half current, from either VOUT level"
+    return model_figures_near("model_sensed_share.cir", want, "half the boost at the half current, from either VOUT level")
 
 
 def load_frame():
