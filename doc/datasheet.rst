@@ -116,12 +116,16 @@ fixed seeds.
 Start-up
 --------
 
-While EN is low the logic is in reset: HOLD pulls the pass gate to VIN and the rail discharges
-through the divider. Once EN rises and has been synchronised, the logic shorts both amplifier
+While EN is low the logic is in reset and HOLD pulls the pass gate to VIN. The divider then
+discharges the rail at tt and ss_cold, but at the fast, hot corner the pass device's leakage holds
+it part of the way up: with its gate at VIN the pass stage leaks 53.1 uA into VOUT at 0 V at
+ff_hot, and with the divider alone on its drain VOUT rests at 0.34 V (under 2 mV at tt and
+ss_cold). Once EN rises and has been synchronised, the logic shorts both amplifier
 inputs to VREF, lets them settle for four cycles and tries each trim bit for four cycles, the
 comparator deciding in the fourth. It then releases SHORT and HOLD, and raises READY and BOOST_EN
-eight cycles later. Every start-up bench begins from a discharged rail (VOUT at 0 V, the pass gate
-at VIN, the logic in reset). Calibration ends 17.5 us after EN at every corner, and the start-up
+eight cycles later. Every start-up bench begins with VOUT at 0 V, the pass gate at VIN and the
+logic in reset. At ff_hot a start-up from 0.34 V, where the leak holds the rail, gives the same
+READY time, code and error as one from 0 V. Calibration ends 17.5 us after EN at every corner, and the start-up
 at tt is below (extracted blocks, logic in d_cosim). When the loop closes VOUT peaks at about 1.27 V
 before it settles.
 
@@ -131,7 +135,8 @@ A second bench ramps VIN from 0 to the corner's supply in 10 us with EN tied to 
 current following VIN and the reference and clock present from the start. READY comes 22.0 /
 23.0 / 21.5 us after the ramp starts at tt / ss_cold / ff_hot. The search ends at code 16 at tt
 and ss_cold, as in the steady start-up, and at code 15 at ff_hot, where the trimmed error is
-1.54 mV against the steady start-up's 2.47 mV at code 16. The logic leaves reset halfway up the
+1.54 mV against the steady start-up's 2.47 mV at code 16, so the code can differ by one from the
+steady start-up's. The logic leaves reset halfway up the
 ramp and starts its search at 7.5 / 8.5 / 7.0 us, with VIN at 1.35 / 1.36 / 1.40 V, so the first
 trim bit is tried before VIN has settled.
 While VIN is under 0.5 V the reference lifts VOUT to 0.53 / 0.42 / 0.44 V through the feedback
@@ -145,7 +150,10 @@ Results
 .. include:: results_table.rst
 
 At the three corners the search ends at code 16, the code that the untrimmed bench holds, so
-the error before trim equals the error after it. In the mismatch run 17 of the 20 samples end at
+the error before trim equals the error after it. Each trial of the search is strobed before OUT
+minus DIODE has fully settled, so the search can end one or two codes from the code at which OUT
+meets DIODE. One code moves VOUT by 0.84 / 0.70 / 0.93 mV at tt / ss_cold / ff_hot near code 16.
+In the mismatch run 17 of the 20 samples end at
 code 16 and three at code 17: in two of those the error falls (from 1.92 to 1.05 mV and from 1.26
 to 0.93 mV) and in the third it rises from 1.11 to 1.94 mV, because the trim nulls the offset
 where OUT meets DIODE during calibration while the error is read at no load and at 10 mA
@@ -214,9 +222,11 @@ process at both ends of temperature and supply: every load from 0.3 mA keeps 69.
 6.59 dB or more. At no load with slow transistors and low passives the margin falls to 47.1
 degrees at 85 C, 1.6 V, which signoff/pending lists (pm_crossings).
 
-PSRR at 100 kHz is 25.39 dB at worst (ff_hot, 1.6 V). Outside the locked corners PSRR falls to
-24.27 dB at ss, 85 C, 1.6 V and to 23.64 dB at ff, 85 C, 2.0 V with high passives, which is
-listed too.
+PSRR at 100 kHz is 25.39 dB at worst (ff_hot, 1.6 V). Outside the locked corners PSRR misses
+25 dB at 85 C with slow transistors at every supply (24.27 / 24.37 / 24.45 dB at 1.6 / 1.8 / 2.0 V
+with high passives) and with typical transistors at 1.6 V (24.84 dB, against 25.01 and 25.10 dB at
+1.8 and 2.0 V), and falls to 23.64 dB at ff, 85 C with high passives; signoff/pending lists these
+(psrr_crossings).
 
 .. image:: loop_gain.png
 

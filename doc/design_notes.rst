@@ -97,6 +97,13 @@ what matters is the leak at the working VOUT. The leakage bench holds VOUT at 1.
 6.6 uA at ff_hot, 7.6 % of the 86.6 uA the divider draws there, and the row pass_leakage holds it
 under half the divider current at every corner. The gate keeps its range at no load.
 
+The 1200 um device of the present cut leaks 53.1 uA at VOUT = 0 and 3.3 uA (3.84 %) at 1.2 V at
+ff_hot (CI run of 46f9177). With EN low the divider cannot pull the rail down against the first of
+these: in an operating point of the extracted pass stage with its gate at VIN and the divider alone
+on its drain VOUT rests at 0.34 V at ff_hot (under 2 mV at tt and ss_cold), and a copy of the
+start-up bench at ff_hot started from 0.34 V reached READY at 17.5 us with code 16 and 2.47 mV of
+error, as from 0 V (scratch decks on the circuit of 46f9177, outside CI).
+
 Logic starting unknown in d_cosim
 ---------------------------------
 
@@ -716,8 +723,10 @@ run on 2026-12-24; it takes about 4 s.
      - 5.15 mV, 0.40 mV
      - 55, the dies beyond the range
 
-The residue is one-sided (the search keeps the highest code that leaves OUT above DIODE), which
-is the trim_residue row of signoff/pending. No die was left without READY.
+On this behavioural amplifier the residue is one-sided, since the search keeps the highest code
+that leaves OUT above DIODE. On transistors each trial is strobed before OUT minus DIODE has fully
+settled, so the search can end one or two codes from the code at which OUT meets DIODE; that is the
+trim_residue row of signoff/pending, and this record cannot show it. No die was left without READY.
 
 Loop model and its fit
 ----------------------
@@ -982,7 +991,8 @@ The supply-ramp bench (benches/startup_ramp.sp) ties EN to VIN through 50 Ohm. T
 bridges switch at half the corner's supply, so EN and the clock's high level cross that threshold
 together and the logic sees three clock edges within 1.4 ns and passes both synchroniser stages at
 once. The first trim bit is then decided near VIN = 1.58 V at tt, with the ramp still running, and
-READY still comes with the same trimmed error as the steady start-up. The bench starts in reset
+READY still comes, but the search can end one code from the steady start-up's (code 15 against
+16 at ff_hot in the CI run of 46f9177). The bench starts in reset
 only because the d_cosim wrapper forces EN low over its first picoseconds. Logic on a rising VIN
 would power up in unknown states and see no falling edge of EN, so tying EN to VIN needs a
 power-on reset (a VIN detector that holds the logic's EN low until VIN is in range). That block is
@@ -996,8 +1006,8 @@ On the supply ramp the 0.9 V reference is up from t = 0, and VOUT reaches 0.44 V
 REF the SHORT and RUN switches cannot turn off, so REF drives FB and, through the run switch, the
 divider and VOUT. Nothing is damaged at these levels, but a rail that must stay at 0 V until VIN is
 up needs REF to follow VIN, or switches whose gates do not depend on VIN. The datasheet gives the
-condition. When the loop closes from a discharged rail VOUT peaks at 1.270 / 1.265 / 1.262 V at
-tt / ss_cold / ff_hot before it settles, on the steady start-up as on the ramp; no row covers that
+condition. When the loop closes from a discharged rail VOUT peaks at 1.273 / 1.268 / 1.269 V at
+tt / ss_cold / ff_hot in the steady start-up of the CI run of 46f9177 before it settles; no row covers that
 overshoot.
 
 Loop gain by double injection

@@ -354,11 +354,14 @@ of those rows names its own run.
 Crossings
 ---------
 
-``make review-crossings`` ran every block and regulator bench at the crossings of the
-specification's ranges, with the nominal mismatch draw (review/crossings.toml adds the corners to
-the sign-off configuration). The run below is of commit 2ffcc54 on 2026-12-25, the final cut of the
+``make review-crossings`` ran every block and regulator bench at ss_cold and at the four corners
+that review/crossings.toml adds to the sign-off configuration (ss, -40 C, 1.6 V with low passives;
+ss, 85 C, 1.6 V; ff, 85 C, 1.6 V; ff, 85 C, 2.0 V with high passives), with the nominal mismatch
+draw. It ran no crossing at typical, none with slow transistors at -40 C and 2.0 V and none with
+fast transistors at -40 C; the loop alone has since been run at those too (``make review-loads``,
+README, Results). The run below is of commit 2ffcc54 on 2026-12-25, the final cut of the
 rebuilt reducers (with M24) on the extracted core; it took 2 min 26 s with ``-j 6``. ss_cold
-itself is ss, -40 C and 1.6 V. Every block works at every crossing: the comparator decides
+itself is ss, -40 C and 1.6 V. Every block works at each of those corners: the comparator decides
 correctly (186.5 ns at worst), the logic in d_cosim raises READY at 18.75 us, calibration ends with
 READY at 17.5 us and code 16 at each crossing, and the undershoot reducer gives 45.6 to 53.7 uA
 20 ns into the ramp. PSRR misses outside the locked corners at two crossings: ss, 85 C, 1.6 V

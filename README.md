@@ -128,7 +128,7 @@ The project's own rows:
 | Ripple after the 3 mA edges | at most 2 mV | 0 mV | | extracted | 0 mV | 0 | met |
 | Line step 1.6 to 2.0 V in 1 us and back, reducers enabled minus disabled | at most 1 mV | 1.54 mV (0.03 tt, under 0.01 ff_hot) | ss_cold | extracted | 3.66 mV | -2.12 mV | missed, pending |
 | VOUT shift when BOOST_EN falls | at most 1 mV | 0.31 mV (0.57 over 20 samples at tt) | ff_hot | extracted | 0.24 mV (0.35) | +0.07 mV | met |
-| Pass leak with its gate at VIN, share of the divider current | at most 50 % | 3.84 % | ff_hot | extracted | 7.67 % | -3.83 % | met |
+| Pass leak with its gate at VIN and VOUT at 1.2 V, share of the divider current | at most 50 % | 3.84 % | ff_hot | extracted | 7.67 % | -3.83 % | met |
 | Comparator decision on 1 mV at the calibration level | at most 250 ns | 174.8 ns | ss_cold | extracted | 174.8 ns | 0 | met |
 | Wrong comparator decisions | 0 | 0 | every corner | extracted | 0 | 0 | met |
 | Worst droop over one readout frame | at most 60 mV | 151.7 mV (30.1 mV between lines) | ff_hot | model | 165.7 mV | -14.0 mV | missed, pending |
@@ -157,7 +157,10 @@ and the kit's KLayout deck and matched in LVS:
 
 The loop bench (a resistive load that draws the load current, broken at the divider tap) also
 prints the gain margin: 15.3 / 11.9 / 17.2 dB at no load and 14.1 / 12.7 / 15.8 dB at 10 mA
-(tt / ss_cold / ff_hot). The model bench prints the model's own noise, phase and gain margins
+(tt / ss_cold / ff_hot). These hold for that load; a current-sink load has no conductance and leaves
+less gain margin (the current-sink rows above). The pass-leak row is taken with VOUT at 1.2 V. With
+VOUT at 0 V the pass device with its gate at VIN leaks 53.1 uA at ff_hot, 0.61 times the divider's
+current at 1.2 V, so with EN low the rail rests at 0.34 V there (doc/datasheet.rst, Start-up). The model bench prints the model's own noise, phase and gain margins
 beside the transistors' (doc/datasheet.rst, Loop model and the readout frame).
 
 The ideal bound of the spike reducers (`make review-bound`, both reducers replaced by an ideal
@@ -192,7 +195,10 @@ as it was with the 2400 um pass device. Calibration runs with OUT isolated from 
 the pass device does not set the gain then; with the 1200 um device the core's gain at 1 mA at
 ff_hot is 55.3 dB, and the bench has not been run at that gain.
 It sweeps the offset from -10 to +10 mV in eighths of a code, drops EN on every clock edge of a
-calibration, calibrates again after READY, and checks the sequence edge by edge. The reset test
+calibration, calibrates again after READY, and checks the sequence edge by edge. Its amplifier
+settles OUT in 195 ns, far faster than the transistor core, whose trials are strobed before OUT
+minus DIODE has fully settled, so that the search on transistors can end one or two codes from the
+code at which OUT meets DIODE; the logic bench cannot show this. The reset test
 counts output bits that are unknown after EN falls and after the first clock with EN high. The
 flow bench (`flow`, flow/run.sh) takes the logic through the
 stock OpenROAD flow for sky130hd, at the slow (ss, -40 C, 1.6 V) and fast (ff, 100 C, 1.95 V)
