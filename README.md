@@ -231,7 +231,7 @@ long and 2 to 10 mA each, from and back to no load.
 | flow/ | the logic's OpenROAD flow script, settings, constraints and report reader |
 | layout/ | the hand-written Magic scripts that draw the core, the pass stage, the divider and the comparator, and the primitives they share (make layout writes build/layout/CELL.gds) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| review/ | configurations and analysis benches for the runs outside CI (crossings, ideal reducers, slope-loop margin) |
+| review/ | configurations and analysis benches for the runs outside CI (crossings, loads, ideal reducers, slope-loop margin) |
 | tests/ | known-answer tests of the measurements, their inputs, and the planted faults |
 | tools/ | schematic writer from cells/, plot and datasheet scripts, pinned Python packages |
 | doc/ | datasheet, design review, design notes and plots |
