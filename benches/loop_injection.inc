@@ -1,6 +1,7 @@
 * Loop gain by double injection at a break: Vtap from the driving side into BREAK, Vvoltage from the
-* driven side (the node that the deck names in the variable driven) into BREAK, and Icurrent into BREAK. The voltage ratio and the current ratio are
-* each loaded by the impedances on either side, and their combination is not (Middlebrook).
+* driven side (the node that the deck names in the variable driven) into BREAK, and Icurrent into
+* BREAK. The voltage ratio and the current ratio are each loaded by the impedances on either side,
+* and their combination is not (Middlebrook).
 .control
 op
 let vout_op = v(VOUT)

@@ -65,8 +65,8 @@ module huldo_loop(VIN, VSS, REF, VOUT, SENSE, OUT);
     parameter real noise_flicker = 0.0 from [0:inf);
 
     real ut, vsense, vd, i_fb, i_ref, vsg_diode, i_mirror, i_amp;
-    real vsg, vsd, inversion, i_pass;
-    real drive, i_under, i_over, load_share, vsd_sensed, i_sensed;
+    real vsg, vsd, i_pass;
+    real drive, i_under, i_over, load_share, i_sensed;
 
     analog function real softplus;
         input x;
@@ -76,6 +76,15 @@ module huldo_loop(VIN, VSS, REF, VOUT, SENSE, OUT);
                 softplus = x;
             else
                 softplus = ln(1.0 + exp(x));
+        end
+    endfunction
+
+    // pass device current, from weak inversion into velocity-saturated strong inversion
+    analog function real pass_law;
+        input vsg, vsd, ispec, vth, n_pass, dibl, lambda, alpha, ut;
+        real vsg, vsd, ispec, vth, n_pass, dibl, lambda, alpha, ut;
+        begin
+            pass_law = ispec * pow(softplus((vsg - vth + dibl * vsd) / (2.0 * n_pass * ut)), alpha) * (1.0 + lambda * vsd);
         end
     endfunction
 
@@ -119,11 +128,10 @@ module huldo_loop(VIN, VSS, REF, VOUT, SENSE, OUT);
         // divider
         I(VOUT, VSS) <+ V(VOUT, VSS) / rdiv;
 
-        // pass device, from weak inversion into velocity-saturated strong inversion
+        // pass device
         vsg = V(VIN, OUT);
         vsd = V(VIN, VOUT);
-        inversion = softplus((vsg - vth + dibl * vsd) / (2.0 * n_pass * ut));
-        i_pass = ispec * pow(inversion, alpha) * (1.0 + lambda * vsd);
+        i_pass = pass_law(vsg, vsd, ispec, vth, n_pass, dibl, lambda, alpha, ut);
         I(VIN, VOUT) <+ i_pass;
         I(VIN, OUT) <+ ddt(cgs * V(VIN, OUT));
         // cgd also holds the Miller capacitor's direct share, which has no nulling resistor
@@ -157,8 +165,7 @@ module huldo_loop(VIN, VSS, REF, VOUT, SENSE, OUT);
 
         // The reducers sense the pass current from the pass gate alone (a replica, and a device on the gate),
         // so they see it at the drain voltage of regulation, not at the drain's level during a step.
-        vsd_sensed = V(VIN, VSS) - V(REF, VSS) / ratio;
-        i_sensed = ispec * pow(softplus((vsg - vth + dibl * vsd_sensed) / (2.0 * n_pass * ut)), alpha) * (1.0 + lambda * vsd_sensed);
+        i_sensed = pass_law(vsg, V(VIN, VSS) - V(REF, VSS) / ratio, ispec, vth, n_pass, dibl, lambda, alpha, ut);
 
         // dead zone, clamp, then division by the sensed pass current; undershoot sinks OUT, overshoot pushes it
         drive = under_gain * knee * softplus((V(UNDER4, VSS) - under_threshold) / knee);
