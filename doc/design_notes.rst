@@ -1170,3 +1170,11 @@ after the 3 mA edges at tt / ss_cold / ff_hot; with the reducers on, 8 / 9 / 21 
 the kept cut the loop alone turns twice after every edge (three times after the 1 mA edges at
 ss_cold), and with the reducers on 7 / 3 / 10, 5 / 3 / 11 and 4 / 3 / 7 after the 1, 3 and 10 mA
 edges, so the turns the extrema rows still count are the reducers' bursts.
+
+Two failures met while redrawing layout/pass.tcl, each found by ``signoff run signoff/pass.toml``
+on a draft: the direct share first stood 0.84 um above the Miller capacitor on a joined bottom
+plate, and KLayout's deck reported capm.2b (bottom plates of two capacitors at least 1.2 um apart);
+the share then moved to the free corner left of the halved row, which also cut the cell from
+8,104 to 6,632 um2. In that move the script kept the old share's place by mistake while routing
+GATE's metal4 to the new one, and LVS found the share's top plate on a net of its own; the share's
+placement was rewritten.
